@@ -1,0 +1,62 @@
+* larch-pile whole circuit, short measurement, 1.000 mV quiet then rippled
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.include ../ip/larch_pile.sp
+
+.param vdd=1.2
+.param ripple_on=120u
+* The floating 2 mV reference source stopped the run on 'timestep too small' at 1e-13 A; 1 TOhm
+* from every node to ground and a 1 pA current tolerance let it through.
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12
+
+* supply, ripple from the second cycle on
+* The second source cancels the square wave's low level until the ripple starts.
+vsupply vdd_clean 0 dc {vdd}
+vripple vdd_rip vdd_clean pulse(-25m 25m {ripple_on} 1n 1n 165.67n 333.33n)
+vripple_hold vdd vdd_rip pwl(0 25m {ripple_on} 25m {ripple_on+1n} 0)
+
+* thermopile and reference, both floating on VCM
+vcm_src vcm_chip 0 dc 0.6
+rcm vcm_chip vcm 1k
+ccm vcm 0 100n
+vx vx_p vcm dc 1m
+rth vx_p vin 10k
+vr vr_p vcm dc 2m
+rref vr_p vref 100
+
+* pads
+cpad_in vin 0 150f
+cpad_ref vref 0 150f
+cpad_cm vcm 0 150f
+
+* reference current
+iref 0 iref dc 5u
+
+* clock, reset and mode pins through their drivers
+vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 4.5u 0 4.502u {vdd})
+rrst rst_src rst_n 1k
+vshort short_src 0 dc {vdd}
+rshort short_src short 1k
+vgain gain_src 0 dc 0
+rgain gain_src gain13 1k
+
+* host loads
+cdout dout 0 2p
+cframe frame 0 2p
+
+xdut vdd 0 vin vref vcm iref clk rst_n gain13 short dout frame larch_pile
+
+.tran 20n 246u
+.control
+save v(dout) v(frame) i(vsupply)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata whole.txt v(dout) v(frame) i(vsupply)
+.endc
+.end

@@ -1,0 +1,197 @@
+Design review
+=============
+
+The plan in ``architecture.rst`` was read three times by reviewers who had no part in it and got
+only the specification and the plan. Each finding below gives its failing case, its severity, the
+fix now in the plan or the circuit (or why there is none), and the run that covers it. No limit of
+the specification was eased. A finding marked "not yet covered" has its entry in
+``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - About 25 fF of pad ESD diode from VIN to a rippling supply puts 17 to 138 uV into the input
+       and reference slots, which the offset slot does not see.
+     - high
+     - The ESD diodes are inside the IP with their upper diodes on VQ, a two-pole filtered rail.
+       Source-path PMOS n-wells sit on VCM. At most about 1 fF from the source nodes to a net that
+       follows VDD.
+     - whole (ripple on the only supply, diodes in the IP); offset
+   * - DR2
+     - A gain-51 loop built to the 60 degree floor settles to 0.05 % only after 1.2 us.
+     - high
+     - The gain-51 loop is designed for 70 to 75 degrees at 1.5 to 1.8 MHz.
+     - fe_step and fe_loop on one netlist at every corner
+   * - DR3
+     - The trip latch could start in the discharging state, so the offset slot tripped 0.57 us
+       into integration and 1.000 mV read 1.194 mV.
+     - high
+     - The latch is cleared while the window is closed or RST_N is low, and its outputs are gated
+       by the window, so only the start of a discharge arms it.
+     - latch bench (each initial latch state, RST_N in mid-discharge)
+   * - DR4
+     - VREF through 10 kOhm gives Tref the same folded noise as Tx, 6.2 uV at 2.5 mV.
+     - high
+     - VREF comes from at most 100 Ohm. The model reports the worst of several inputs.
+     - not yet covered (model)
+   * - DR5
+     - Idis, the second trip and the switch resistances were missing from the noise budget.
+     - medium
+     - Each has its own line. Idis runs in strong inversion with long channels, the gain
+       switches are wide, and the chopper switches are sized for their noise.
+     - not yet covered (model)
+   * - DR6
+     - One preamp stage lets the inverter's threshold follow the ripple, 9.8 uV of reading.
+     - high
+     - Two differential preamp stages ahead of the inverter, referred to VCMI.
+     - comparator trip-point run at 12 ripple phases; whole
+   * - DR7
+     - A 0.45 V swing put VO on the slow-corner floor of the output cascode.
+     - medium
+     - The swing is 0.40 V.
+     - integrator run at the slow corner at full scale
+   * - DR8
+     - The short measurement's slope and count were inconsistent.
+     - medium
+     - Idis halves and Cint shrinks in the short measurement. Edge times are interpolated.
+     - whole
+   * - DR9
+     - The offset and model benches broke the CI time.
+     - medium
+     - Every bench of more than one slot runs the short measurement, and the offset bench runs
+       only the two integrations.
+     - CI wall time in the README
+   * - DR10
+     - The plan claimed that +,-,-,+ cancels a steady drift.
+     - low
+     - The offset subtraction removes it. The order cancels edge-tied errors.
+     - not yet covered (model)
+   * - DR11
+     - Switch charge on VCMI reached the comparator's threshold.
+     - medium
+     - Two taps, VCMI for the OTA and the comparator only, VCMS for the switches.
+     - whole
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - Noise was judged only for positive inputs. At -2.5 mV the slots weigh 1, -1.25 and 2.25
+       (rss 2.76), and the budget gives 6.7 uV against 5 uV.
+     - high
+     - The noise row is evaluated at 0, +/-1, +/-2 and +/-2.5 mV. The budget at -2.5 mV asks
+       for about 2 nV/rtHz from the whole front end. The front end is at 3.1 nV/rtHz (fast),
+       so the row is expected to miss until the front end is reworked.
+     - not yet covered (model)
+   * - DR13
+     - Ripple reaches the 10 kOhm node through the amplifier and the switch gates, only in the
+       source half, and does not cancel.
+     - high
+     - Source-path switch gates sit on VSS or on isolated reservoirs during the source half,
+       their drivers run from VQ, the input pair is cascoded from a VCM-referred gate. The first
+       whole run still moved the reading by 250 uV, through the front end's output ripple (see
+       ``notes/top-ripple-frontend.md``).
+     - whole (one ripple phase); a sweep of ripple phases is not yet run
+   * - DR14
+     - The string's current returns through VCM's 1 kOhm, moves VCM by 1.1 mV, and reference and
+       input see different gains.
+     - high
+     - VCM has at least 100 nF at its pad, and VREF is generated floating on VCM like the
+       thermopile, so what VCM does is common to every slot.
+     - fe_step, fe_loop, offset and whole with 1 kOhm and 100 nF in VCM (fe_step and fe_loop
+       use 10 uF)
+   * - DR15
+     - The ESD diodes' supply was kept free of ripple in the benches, while 100 fF of diode on a
+       rippling rail moves the reading by up to 200 uV.
+     - high
+     - The diodes are inside the IP on VQ, filtered by two RC sections, and the benches have one
+       supply, which carries the ripple.
+     - whole
+   * - DR16
+     - GAIN13 or SHORT changed during a cycle converts half of it in the wrong setting.
+     - medium
+     - Both pins are registered at the start of each offset slot, and every switch follows the
+       registered copies.
+     - not yet covered (sequencer bench)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR17
+     - VCMI is IREF times rppd, so it moves by 9 % with the resistor corner, from 0.73 to 0.87 V,
+       above the OTA's range at the slow corner and below its floor at the fast one.
+     - high
+     - Not changed. The taps were set so that VO stays at or above 0.41 V at the slow corner
+       (VCMI 0.823 V) and the OTA was widened for the fast corner (VCMI 0.694 V, lowest VO
+       0.32 V, gain held). A VCM-referred tap remains the fix if a crossing run fails.
+     - integrator at the three corners and two crossings; whole at every corner
+   * - DR18
+     - Idis's shot noise (up to 2.6 uV at -2.5 mV) was missing, leaving no margin.
+     - medium
+     - Idis runs in moderate to strong inversion (gm/Id about 12) in 0.5/50 um units.
+     - not yet covered (model)
+   * - DR19
+     - 42 dB of preamp gain leaves 99 uV of trip ripple, and the OTA's supply rejection at
+       3 MHz was not budgeted.
+     - medium
+     - The preamp has 42 to 50 dB at 3 MHz over the corners. The comparator's trip spread over 12
+       ripple phases is 37 to 82 uVpp, and the integrator adds about 110 uVpp on VO.
+     - whole (ripple_shift)
+   * - DR20
+     - VQ cannot supply wide chopper switches. 330 fC each half sags it by up to 210 mV.
+     - medium
+     - VQ has two RC sections of 50 kOhm and 34 pF, and the chop drivers draw their switching
+       charge from their own reservoirs refilled by CHOP, not from VQ.
+     - whole
+   * - DR21
+     - The change from "-" to "+" drops a rising-edge transfer, so short slots have 3 rising and
+       4 falling transfers.
+     - low
+     - The last group has one clock more (2, 2, 2, 3 or 12, 12, 12, 13), giving 4 and 4 (24 and
+       24). Cint is 1.44 pF (8.64 pF) for the same swing, and the short discharge window is 9
+       clocks, so a slot stays 20 clocks.
+     - whole
+   * - DR22
+     - The kick on VCMS is 7.2 mV at +2.5 mV, not 3 mV.
+     - low
+     - VCMS is 12.6 kOhm with 10 pF, which recovers from such a kick in well under 1 us.
+     - integrator transient
+   * - DR23
+     - No rule for the host when it changes GAIN13 and VREF together.
+     - low
+     - The datasheet asks the host to change VREF at the FRAME rise that follows the pin change
+       and to discard that cycle.
+     - datasheet
+   * - DR24
+     - The plan gave no CPU budget for the benches.
+     - low
+     - Runs are timed and recorded in the README.
+     - CI wall time in the README

@@ -42,14 +42,19 @@ def prepare(folder, corner, tripped, reset):
     (folder / "latch_case.inc").write_text(f"* latch case\n.param tripped_start={tripped} reset_mid={reset}\n")
 
 
-def simulate(folder):
+def start(folder):
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "latch.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "latch.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+
+
+def result(folder, process):
+    """DOUT of a finished run, or an error for a run that failed."""
+    code = process.wait()
     text = (folder / "run.log").read_text(errors="replace")
     broken = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b|.*aborted|.*[Tt]imestep too small", line)]
-    if done.returncode or broken or not (folder / "latch.txt").exists():
-        raise measure.MeasureError(f"ngspice failed in {folder}: {broken[0] if broken else f'exit {done.returncode}'}")
+    if code or broken or not (folder / "latch.txt").exists():
+        raise measure.MeasureError(f"ngspice failed in {folder}: {broken[0] if broken else f'exit {code}'}")
     columns = measure.read_table(folder / "latch.txt")
     return columns["scale"], measure.signal(columns, "v(dout)")
 
@@ -59,13 +64,16 @@ def main():
     parser.add_argument("--corner", choices=CORNERS, default="typical")
     parser.add_argument("--out", default=str(ROOT / "build/latch"))
     args = parser.parse_args()
-    runs = {}
+    runs, processes = {}, {}
     try:
         for name, (tripped, reset) in CASES.items():
-            print(f"latch: {args.corner}, {name} ...", flush=True)
+            print(f"latch: {args.corner}, starting the {name} run", flush=True)
             folder = pathlib.Path(args.out) / args.corner / name
             prepare(folder, args.corner, tripped, reset)
-            runs[name] = simulate(folder)
+            processes[name] = (folder, start(folder))
+        for name, (folder, process) in processes.items():
+            runs[name] = result(folder, process)
+            print(f"latch: {args.corner}, {name} run done", flush=True)
         level = CORNERS[args.corner][4] / 2
         spread, shift, first, after = measure.latch_shifts([runs["tripped"], runs["armed"]], runs["reset"], RESET_END, level)
     except measure.MeasureError as error:

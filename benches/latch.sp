@@ -8,9 +8,10 @@
 .include latch_case.inc
 
 .param vdd=1.2
-* The floating 2 mV reference source stopped the run on 'timestep too small' at 1e-13 A; 1 TOhm
-* from every node to ground and a 1 pA current tolerance let it through.
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12
+* The floating 2 mV reference source and the clamp diode on VQ stopped some runs on 'timestep too
+* small'. 1 TOhm from every node to ground, a 1 pA current tolerance and a tighter charge
+* tolerance let them through.
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-16
 
 * converter with its pads, source, reference and host loads
 vsupply vdd 0 dc {vdd}

@@ -36,25 +36,27 @@ Every net that reaches the 10 kOhm node is kept off the supply ripple, because a
 that node to a rippling net puts an error into the input slot that the other slots do not see. The
 PMOS switches on the source path have their n-wells on VCM. The chopper's local inverters run from
 VQ, a quiet rail filtered from VDD inside the IP (block inprot, 385 kOhm of rhigh and 26 pF of MIM,
-about 10 us). The pad ESD diodes of VIN, VREF and VCM are part of the IP and their upper diodes sit on
-VQ, which is clamped to VDD by a diode so that an ESD strike still reaches the chip's supply clamp.
-The front end's amplifier refers every node that touches the input pair to VSS or VCM, so neither
-the drains nor the tail that the input gates see through their capacitance follow VDD. The budget
-is at most 1 fF from the source nodes to a net that follows VDD. The chop switches' drivers draw
-their charge from two isolated reservoirs refilled by CHOP, so every source-path gate sits on VSS
-or on a reservoir cut off from all supplies while the amplifier looks at the source, and VQ carries
-only static loads.
+about 10 us). The pad ESD diodes of VIN, VREF and VCM are part of the IP and their upper diodes sit
+on VQ, which is clamped to VDD by a diode so that an ESD strike still reaches the chip's supply
+clamp. The front end's amplifier refers every node that touches the input pair to VSS or VCM, so
+neither the drains nor the tail that the input gates see through their capacitance follow VDD. The
+budget is at most 1 fF from the source nodes to a net that follows VDD. The chop switches' drivers
+draw their charge from two isolated reservoirs refilled by CHOP, so every source-path gate sits on
+VSS or on a reservoir cut off from all supplies while the amplifier looks at the source, and VQ
+carries only static loads.
 
 The front end is a two-stage Miller amplifier in a non-inverting configuration: a folded-cascode
 first stage with an NMOS input pair and an NMOS common-source output stage, so that no node of the
-signal path follows VDD and the output does not ride on the supply ripple at high frequency. Its feedback is one rppd string from the output to VCM with two taps, and a
-transmission gate chosen by the registered GAIN13 connects the inverting input to the tap for gain 51
-or gain 13. The taps carry no current, so the switch resistance does not enter the gain, but its
-noise does, so the gain switches are wide. At gain 51 the loop has a closed-loop bandwidth of about 1.7 MHz
-and settles to 0.05 % in about 0.6 us. Its phase margin is near 87 degrees, above the 70 to 75
+signal path follows VDD and the output does not ride on the supply ripple at high frequency. Its
+feedback is one rppd string from the output to VCM with two taps, and a transmission gate chosen by
+the registered GAIN13 connects the inverting input to the tap for gain 51 or gain 13. The taps carry
+no current, so the switch resistance does not enter the gain, but its noise does, so the gain
+switches are wide. At gain 51 the loop settles to 0.05 % in about 0.56 us, and in 0.6 us at the slow
+process hot (85 C, 1.14 V) (fe_step on the schematic), where the input pair's transconductance is
+lowest and the MIM Miller capacitor largest. Its phase margin is near 86 degrees, above the 70 to 75
 degrees that a faster-settling design would choose, because one Miller capacitor with a nulling
-resistor then also holds the gain-13 range, where the feedback factor is four times larger, above
-70 degrees.
+resistor then also holds the gain-13 range, where the feedback factor is four times larger, above 70
+degrees.
 
 The ON PMOS switches on the source path draw gate tunnelling current out of the source node, about
 8 pA/um when hot, which the 10 kOhm thermopile turns into an offset of the input slot alone. An
@@ -70,13 +72,13 @@ Cs has its left plate on the front-end output at all times. Its right plate goes
 input is at the bias and to the integrator's virtual ground while the input is at the source. Each
 clock therefore moves Cs * G * (Vsource - Vbias) into Cint, whichever half of the clock holds the
 source. A "+" clock holds the source in the high half of CLK and a "-" clock in the low half, and
-the integration runs four groups in the order +, -, -, +, the last one a clock longer. Equal numbers of source samples on
-each clock level cancel errors tied to one edge, and the symmetric order also cancels such an error
-that changes linearly while VO ramps. A steady drift of the front end is removed by the offset
-subtraction, not by the order, because every transfer samples the bias 1 us before the source. At
-the boundary from "-" to "+" the input stays at the source for two halves, so that clock transfers
-no charge. The extra clock of the last group makes up for it, so half the transfers of a slot come
-on each clock edge: 48 in the normal measurement and 8 in the short one.
+the integration runs four groups in the order +, -, -, +, the last one a clock longer. Equal numbers
+of source samples on each clock level cancel errors tied to one edge, and the symmetric order also
+cancels such an error that changes linearly while VO ramps. A steady drift of the front end is
+removed by the offset subtraction, not by the order, because every transfer samples the bias 1 us
+before the source. At the boundary from "-" to "+" the input stays at the source for two halves, so
+that clock transfers no charge. The extra clock of the last group makes up for it, so half the
+transfers of a slot come on each clock edge: 48 in the normal measurement and 8 in the short one.
 
 The pedestal capacitor Cp has its right plate on Cs's right plate. Its left plate is at VSS in the
 bias half and at VCMS in the source half, so every transfer adds a fixed +40 fC. That makes every
@@ -90,16 +92,16 @@ Idis pulls charge out of the virtual ground until VO rises through VCMI. When it
 steered into a dummy node rather than stopped, so its cascode stays in saturation.
 
 The integrator's reference comes from two decoupled taps at the same voltage, each 60 uA into one
-12.6 kOhm rppd unit with 10 pF, so that a kick recovers in well under a microsecond. VCMI feeds only the
-OTA's positive input and the comparator, and no switch touches it. VCMS takes the charge of the Cs
-and Cp switches, up to about 3 mV on 10 pF at full scale in every bias half. The comparator compares
-VO with VCMI, so a disturbance of VCMI is common to both of its inputs. Its preamp has two
+12.6 kOhm rppd unit with 10 pF, so that a kick recovers in well under a microsecond. VCMI feeds only
+the OTA's positive input and the comparator, and no switch touches it. VCMS takes the charge of the
+Cs and Cp switches, up to about 3 mV on 10 pF at full scale in every bias half. The comparator
+compares VO with VCMI, so a disturbance of VCMI is common to both of its inputs. Its preamp has two
 differential stages with at least 42 dB at 3 MHz ahead of the inverter gain stage, because an
 inverter's threshold follows half of VDD and the preamp must make that ripple small against the trip
 point.
 
-The trip latch is cleared while the discharge window is closed or RST_N is low, and the trip sets it.
-DOUT and the Idis steering signal are the window AND RST_N AND NOT tripped, from fixed gates, so
+The trip latch is cleared while the discharge window is closed or RST_N is low, and the trip sets
+it. DOUT and the Idis steering signal are the window AND RST_N AND NOT tripped, from fixed gates, so
 the latch has a defined state after power-up, after a failed operating point and after a reset in
 mid-discharge, and no clock touches the path from the comparator to DOUT. The window's rising edge
 gives DOUT's rising edge through the same gates in every slot, so that delay cancels.
@@ -232,7 +234,9 @@ Headroom at the slow corner (1.14 V, -20 C) allows about 0.20 V across the front
 about 0.40 V at VCM = 0.60 V), a front-end output of 0.30 to 0.90 V for signal and offset, and an
 integrator output of 0.35 to 0.84 V. A PMOS input pair does not fit at VCM = 0.60 V.
 
-Current totals about 1.8 mA at typical against the 2.5 mA allowed.
+The whole circuit draws 1.73 mA at typical against the 2.5 mA allowed (whole bench, schematic, mean
+over the quiet cycle). The block figures above are budgets, and the discharge block's own share grew
+to about 0.13 mA with its two 60 uA taps.
 
 CPU time is held by running every transistor bench of more than one slot in the short measurement.
 

@@ -30,7 +30,9 @@ First review of the plan
    * - DR2
      - A gain-51 loop built to the 60 degree floor settles to 0.05 % only after 1.2 us.
      - high
-     - The gain-51 loop is designed for 70 to 75 degrees at 1.5 to 1.8 MHz.
+     - The gain-51 loop settles in 0.42 to 0.59 us over the three corners. Its margin ended near
+       86 degrees rather than 70 to 75, because one Miller capacitor then also holds gain 13 at 70
+       degrees or more.
      - fe_step and fe_loop on one netlist at every corner
    * - DR3
      - The trip latch could start in the discharging state, so the offset slot tripped 0.57 us
@@ -38,7 +40,9 @@ First review of the plan
      - high
      - The latch is cleared while the window is closed or RST_N is low, and its outputs are gated
        by the window, so only the start of a discharge arms it.
-     - latch bench (each initial latch state, RST_N in mid-discharge)
+     - ``make latch`` (each initial latch state, RST_N in mid-discharge), recorded in
+       ``runs/latch.txt``: the first Toff agrees within 2.4 ns at typical and 0.02 ns at slow and
+       fast, against the 570 ns of the failing case (schematic)
    * - DR4
      - VREF through 10 kOhm gives Tref the same folded noise as Tx, 6.2 uV at 2.5 mV.
      - high
@@ -54,7 +58,8 @@ First review of the plan
      - One preamp stage lets the inverter's threshold follow the ripple, 9.8 uV of reading.
      - high
      - Two differential preamp stages ahead of the inverter, referred to VCMI.
-     - comparator trip-point run at 12 ripple phases; whole
+     - whole; the comparator's trip point at 12 ripple phases was run during design with an
+       ideal VO ramp (``notes/cmp-vcmi-kick.md``) but is not kept as a bench (listed)
    * - DR7
      - A 0.45 V swing put VO on the slow-corner floor of the output cascode.
      - medium
@@ -151,7 +156,7 @@ Review of the changed plan
      - high
      - Not changed. The taps were set so that VO stays at or above 0.41 V at the slow corner
        (VCMI 0.823 V) and the OTA was widened for the fast corner (VCMI 0.694 V, lowest VO
-       0.32 V, gain held). A VCM-referred tap remains the fix if a crossing run fails.
+       0.32 V, gain held). The second review of the revised plan took this further (DR28).
      - integrator at the three corners and two crossings; whole at every corner
    * - DR18
      - Idis's shot noise (up to 2.6 uV at -2.5 mV) was missing, leaving no margin.
@@ -163,8 +168,9 @@ Review of the changed plan
        3 MHz was not budgeted.
      - medium
      - The preamp has 42 to 50 dB at 3 MHz over the corners. The comparator's trip spread over 12
-       ripple phases is 37 to 82 uVpp, and the integrator adds about 110 uVpp on VO.
-     - whole (ripple_shift)
+       ripple phases was 37 to 82 uVpp in a design run with an ideal VO ramp, and the integrator
+       adds about 110 uVpp on VO.
+     - whole (ripple_shift); the trip-point run is not kept as a bench (listed)
    * - DR20
      - VQ cannot supply wide chopper switches. 330 fC each half sags it by up to 210 mV.
      - medium
@@ -195,3 +201,68 @@ Review of the changed plan
      - low
      - Runs are timed and recorded in the README.
      - CI wall time in the README
+
+Review of the revised plan
+--------------------------
+
+The plan was read again after the front end became a folded-cascode amplifier, the chop drivers
+moved onto reservoirs, the tunnelling return, the new taps and the 12, 12, 12, 13 groups were added.
+The reviewer found the reservoirs, the groups and the reset while RST_N is low sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - At the slow process hot (85 C, 1.14 V, MIM high) the input pair's transconductance and the
+       Miller capacitor together slow the loop, and fe_step took 852 ns against 900 ns.
+     - high
+     - The Miller capacitor is 11.2 pF instead of 13.1 pF. fe_step then takes 597 ns there and
+       561 ns at typical. The gain-13 margin at the fast corner is 70 degrees.
+     - fe_step at slow with 85 C (a crossing run, outside CI); fe_step and fe_loop at every corner
+   * - DR26
+     - A single-pole loop at 1.7 MHz has a noise bandwidth of 2.7 MHz, not 2.0 MHz, which puts the
+       10 kOhm term at 3.3 uV.
+     - medium
+     - The model must take the noise bandwidth as pi/2 times the closed-loop bandwidth at the hot
+       corner.
+     - not yet covered (model)
+   * - DR27
+     - The NMOS tunnelling return has its gate on VQ, so its current follows the supply while the
+       ON PMOS switches' current does not. At the fast process, 85 C and 1.14 V the offset bench
+       reads -7.3 uV against 5 uV (0.6 uV at 1.26 V).
+     - high
+     - Still open. The return needs a gate level that does not follow VDD, or the source-path
+       PMOS area must shrink.
+     - offset at fast with 1.14 V (a crossing run, outside CI); listed in signoff/pending
+   * - DR28
+     - VCMI and VCMS follow the rppd corner (0.68 to 0.84 V), the pedestal covers -2.5 mV by only
+       6 % at res_bcs and cold, and a 1 % difference between the two 60 uA taps would use that up.
+     - high
+     - Still open. The OTA kept 64 dB at VO = 0.31 V in that crossing, but the negative end of the
+       range has not been simulated. Feeding both taps from one branch and a larger Cp are the
+       candidate fixes.
+     - not yet covered; listed in signoff/pending
+   * - DR29
+     - The inverter threshold moves by 0.43 to 0.56 of VDD, so 42 dB of preamp leaves up to 110 uV
+       of trip ripple and 3.1 uV of reading at 1 mV.
+     - medium
+     - The whole bench's ripple shift is 0.6 to 2.3 uV at one ripple phase. A sweep of the phase
+       is still to run.
+     - whole (one phase); the phase sweep is listed in signoff/pending
+   * - DR30
+     - At +2.5 mV with cap_wcs, res_wcs and 85 C the short discharge takes about 17.3 us of the
+       18 us window.
+     - medium
+     - Still open. A 10-clock window would make the short cycle 126 us.
+     - not yet covered; listed in signoff/pending
+   * - DR31
+     - The block table added up to 2.2 mA and left out the taps.
+     - low
+     - The plan now gives the measured 1.73 mA.
+     - whole (supply_current)

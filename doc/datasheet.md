@@ -47,6 +47,12 @@ GAIN13 and SHORT are registered at the start of each cycle (the rising CLK edge 
 rises). A change of either pin takes effect at the next cycle. When you change GAIN13, change VREF
 at the FRAME rise that follows and discard that cycle, because VREF acts at once.
 
+While RST_N is low the sequencer, the integrator and the comparator's trip latch are held in
+reset. The first cycle starts with the offset slot at the first rising CLK edge after RST_N rises.
+The latch state before the reset does not reach the first Toff: started from either latch state,
+or reset in mid-discharge, the first Toff agrees within 2.4 ns at typical and 0.02 ns at slow
+and fast (`make latch`, schematic, recorded in `doc/runs/latch.txt`).
+
 ## Timing
 
 | Phase | Normal, clocks | Short, clocks |
@@ -57,9 +63,10 @@ at the FRAME rise that follows and discard that cycle, because VREF acts at once
 | Slot | 83 | 20 |
 | Cycle of 3 slots | 249 (498 us) | 60 (120 us) |
 
-DOUT rises 0.5 ns after the clock edge that opens the discharge window, the same in every slot,
-and falls when the comparator trips. The trip path has no clock in it, so the host's counter sets
-the timing resolution. Discharge times at typical in the short measurement are about 8.2 us
+DOUT rises at the clock edge that opens the discharge window, one register and the comparator's
+output gates later. That delay is the same in every slot, so it cancels in Tx - Toff and
+Tref - Toff. DOUT falls when the comparator trips. The trip path has no clock in it, so the
+host's counter sets the timing resolution. Discharge times at typical in the short measurement are about 8.2 us
 (offset), 13.5 us (reference) and 10.9 us (1.000 mV input).
 
 ## Characteristics

@@ -252,7 +252,7 @@ The reviewer found the reservoirs, the groups and the reset while RST_N is low s
      - The inverter threshold moves by 0.43 to 0.56 of VDD, so 42 dB of preamp leaves up to 110 uV
        of trip ripple and 3.1 uV of reading at 1 mV.
      - medium
-     - The whole bench's ripple shift is 0.6 to 2.3 uV at one ripple phase. A sweep of the phase
+     - The whole bench's ripple shift is 0.44 to 2.12 uV at one ripple phase. A sweep of the phase
        is still to run.
      - whole (one phase); the phase sweep is listed in signoff/pending
    * - DR30

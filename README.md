@@ -26,11 +26,28 @@ SystemVerilog that is co-simulated with ngspice in every whole-circuit run.
 ## Results
 
 Every figure below comes from the schematic netlists (no block is drawn yet) through the
-project's sign-off configuration `signoff/larch_pile.toml`, in the run named in the last column.
+project's sign-off configuration `signoff/larch_pile.toml`, in the run named below the table.
 The whole-circuit rows use the short measurement, 1.000 mV through 10 kOhm, gain 51, with the
 50 mVpp 3 MHz supply ripple on in the second of two cycles.
 
-RESULTS
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| fe_settle: front end to 0.05 % after a chopper step, gain 51 | at most 900 ns | 561 ns | 593 ns | 415 ns | fe_step |
+| fe_pm_g51: front-end phase margin, gain 51 | at least 60 deg | 86.1 deg | 86.7 deg | 85.7 deg | fe_loop |
+| fe_pm_g13: front-end phase margin, gain 13 | at least 60 deg | 73.9 deg | 77.0 deg | 70.3 deg | fe_loop |
+| residual_offset: 30 mismatch samples a corner | -5 to 5 uV | -0.68 to -0.31 uV | 0.16 to 0.23 uV | -2.04 to 0.20 uV | offset |
+| int_pm: integrator OTA, worst of reset and integrate | at least 60 deg | 77.6 deg | 78.1 deg | 76.0 deg | int_loop |
+| reading_1mv_typical, reading_1mv: reading of 1.000 mV minus 1.000 mV | -10 to 10 uV | -0.14 uV | 1.88 uV | 0.14 uV | whole |
+| ripple_shift: rippled cycle minus quiet cycle | -5 to 5 uV | 0.80 uV | 2.12 uV | 0.44 uV | whole |
+| supply_current: mean over the quiet cycle | at most 2.5 mA (typical) | 1.73 mA | 1.58 mA (not judged) | 1.88 mA (not judged) | whole |
+| noise, model_agreement | at most 5 uV rms; -1 to 1 % | not built yet | | | model |
+| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | no failure, unknown or violation; slack at least 0 ns | not built yet | | | seq_sim, seq_flow |
+
+All figures come from one run: `.ci/run` on a clean clone of commit 1c64109 on 2026-12-22, whose
+`signoff run signoff/larch_pile.toml` ended SIGNOFF OPEN (every built row met, the open items
+listed), on the schematic netlists. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V,
+-20 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). The planted fault
+`fe_miller_doubled` (Miller capacitor doubled in fe_amp) was caught by fe_settle in the same run.
 
 The rows that are not built yet stand in `signoff/pending` with their reasons: the error model's
 noise and agreement rows, the sequencer's logic bench and flow rows, the drawn front end with its
@@ -52,8 +69,8 @@ make test       # builds the sequencer and runs the tests of the project's measu
 ```
 
 `make reading` prints `error_uv` (the calibrated reading of 1.000 mV minus 1.000 mV),
-`shift_uv` (the rippled cycle minus the quiet one), `tx_us` and `idd_ma`. It takes about 12
-minutes. The Makefile stops with a message when `PDK_ROOT`, ngspice, Icarus Verilog or signoff is
+`shift_uv` (the rippled cycle minus the quiet one), `tx_us` and `idd_ma`. It takes about 9
+minutes (8.5 minutes for the typical whole-circuit run in the CI run below). The Makefile stops with a message when `PDK_ROOT`, ngspice, Icarus Verilog or signoff is
 missing, or when a run prints no figure.
 
 Other targets:
@@ -64,7 +81,9 @@ Other targets:
 | `make latch` | the trip latch started from each state and reset in mid-discharge, at three corners, recorded in `doc/runs/latch.txt` |
 | `.ci/run` | what CI runs: the tests, then `signoff run` on every configuration in `signoff/` |
 
-CI_TIME
+CI's wall time on 8 cores was 1285 s (21.4 minutes) for that run, with an empty HOME and
+nothing beside the clone: the 90 offset samples take about 13 minutes and the three whole-circuit
+runs about 9 minutes after them.
 
 ## Layout
 

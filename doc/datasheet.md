@@ -64,10 +64,9 @@ and fast (`make latch`, schematic, recorded in `doc/runs/latch.txt`).
 | Cycle of 3 slots | 249 (498 us) | 60 (120 us) |
 
 DOUT rises at the clock edge that opens the discharge window, one register and the comparator's
-output gates later. That delay is the same in every slot, so it cancels in Tx - Toff and
-Tref - Toff. DOUT falls when the comparator trips. The trip path has no clock in it, so the
-host's counter sets the timing resolution. Discharge times at typical in the short measurement are about 8.2 us
-(offset), 13.5 us (reference) and 10.9 us (1.000 mV input).
+output gates later. That delay is the same in every slot, so it cancels in Tx - Toff and Tref -
+Toff. DOUT falls when the comparator trips. The trip path has no clock in it, so the host's counter
+sets the timing resolution. Discharge times in the short measurement are in the table below.
 
 ## Characteristics
 
@@ -77,7 +76,21 @@ fast (ff, 1.26 V, 85 C, passives bcs).
 
 | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-FIGURES
+| fe_settle: front end to 0.05 % after a chopper step | at most 900 ns | 561 ns | 593 ns | 415 ns | fe_step |
+| fe_pm_g51: front-end phase margin, gain 51 | at least 60 deg | 86.1 deg | 86.7 deg | 85.7 deg | fe_loop |
+| fe_pm_g13: front-end phase margin, gain 13 | at least 60 deg | 73.9 deg | 77.0 deg | 70.3 deg | fe_loop |
+| residual_offset, 30 mismatch samples a corner | -5 to 5 uV | -0.68 to -0.31 uV | 0.16 to 0.23 uV | -2.04 to 0.20 uV | offset |
+| offset before subtraction (raw_uv, reported only) | none | -1077 to 1369 uV | -1024 to 1410 uV | -1156 to 1297 uV | offset |
+| int_pm: integrator OTA phase margin | at least 60 deg | 77.6 deg | 78.1 deg | 76.0 deg | int_loop |
+| reading of 1.000 mV minus 1.000 mV, with ripple | -10 to 10 uV | -0.14 uV | 1.88 uV | 0.14 uV | whole |
+| ripple shift, 50 mVpp 3 MHz on VDD | -5 to 5 uV | 0.80 uV | 2.12 uV | 0.44 uV | whole |
+| supply current, mean over the quiet cycle | at most 2.5 mA at typical | 1.73 mA | 1.58 mA | 1.88 mA | whole |
+| Toff, Tref, Tx at 1.000 mV, short measurement | | 8.20, 13.53, 10.87 us | 9.86, 15.83, 12.85 us | 6.81, 11.50, 9.15 us | whole (rippled cycle) |
+
+Every figure in this table comes from one run, `.ci/run` on a clean clone of commit 1c64109 on
+2026-12-22 (`signoff run signoff/larch_pile.toml`), on the schematic netlists. The noise rows
+(at most 5 uV rms over one 0.5 ms reading at gain 51) and the agreement of the error model with
+the transistors are not evaluated yet: the error model is not built.
 
 The supply ripple in the whole-circuit bench is 50 mVpp, 3 MHz, with 1 ns edges, on VDD. The
 offset row holds 30 mismatch samples at each corner. Rows the project has not built yet (the

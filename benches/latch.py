@@ -44,8 +44,9 @@ def prepare(folder, corner, tripped, reset):
 
 def start(folder):
     environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "latch.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    # The child keeps its own copy of the log's descriptor, so this one closes at once.
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "latch.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
 
 
 def result(folder, process):

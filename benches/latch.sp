@@ -8,9 +8,10 @@
 .include latch_case.inc
 
 .param vdd=1.2
-* The floating 2 mV reference source and the clamp diode on VQ stopped some runs on 'timestep too
-* small'. 1 TOhm from every node to ground, a 1 pA current tolerance and a tighter charge
-* tolerance let them through.
+* The floating 2 mV reference source stopped runs on 'timestep too small'; 1 TOhm from every node
+* to ground and a 1 pA current tolerance let them through. The 1e-16 C charge tolerance is the one
+* that let the offset bench's stopped samples through at reltol 1e-4
+* (doc/notes/top-offset-timestep.md); doc/runs/latch.txt was made with it.
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-16
 
 * converter with its pads, source, reference and host loads

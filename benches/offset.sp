@@ -14,7 +14,8 @@
 .param vdd=1.2
 * The floating 2 mV reference source stopped some samples on 'timestep too small'; 1 TOhm from
 * every node to ground and a 1 pA current tolerance let them through. A charge tolerance of
-* 1e-15 C lets through the samples that stop at the clamp diode on VQ (notes/top-offset-timestep).
+* 1e-15 C lets through the samples that stop at the clamp diode on VQ
+* (doc/notes/top-offset-timestep.md).
 .options method=gear reltol=2e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-15
 
 * supply

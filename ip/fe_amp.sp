@@ -72,7 +72,8 @@ xsco pbo VCM sko VSS sg13_lv_nmos w=4.5u l=1u ng=1
 xpbo pbo pbo VDD VDD sg13_lv_pmos w=10u l=1u ng=1
 xdbo VDD pbo VDD VDD sg13_lv_pmos w=50u l=10u ng=5
 
-* Miller capacitor, 11 pF for a 1.8 MHz crossover at gain 51, so settling holds when hot at the slow corner
+* Miller capacitor, 11.2 pF, for about 1.8 MHz crossover at gain 51 (13 pF gave 1.5 MHz), so
+* fe_step settles in time at the slow process hot
 * The 1.4 kOhm nulling resistor is above 1/gm of the driver. Its zero adds phase at the
 * gain-13 crossover near 5.5 MHz.
 xrz stage1 zero VSS rppd w=1u l=5u b=0

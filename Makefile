@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/larch_pile.toml
 VVP := build/rtl/sequencer.vvp
 
-.PHONY: all deps rtl reading latch test signoff tools clean
+.PHONY: all deps rtl reading model latch test signoff tools clean
 
 all: rtl
 
@@ -34,6 +34,12 @@ $(VVP): rtl/sequencer.sv | tools
 reading: rtl
 	@signoff sim $(CONFIG) whole --corner typical | tee build/reading.log
 	@grep -q "error_uv=" build/reading.log || { echo "error: the whole-circuit run printed no reading"; exit 1; }
+
+# noise model at typical
+model: tools
+	@mkdir -p build
+	@signoff sim $(CONFIG) model --corner typical | tee build/model.log
+	@grep -q "noise_uv=" build/model.log || { echo "error: the model printed no noise figure"; exit 1; }
 
 # trip latch from either start state and after a reset (DR3), recorded in doc/runs
 latch: rtl

@@ -5,7 +5,7 @@ import sys
 
 from . import ModelError, blocks, spice
 from .conversion import Conversion
-from .noise import reading_weights, worst
+from .noise import noise_bandwidth, reading_weights, worst
 from .reading import INPUTS, SOURCES, VREF, ReadingNoise
 from .sequence import SLOTS, normal_slot
 
@@ -47,6 +47,7 @@ def main():
     say("these agree with the conversion budget within its tolerances")
     say(f"{conversion.seconds_per_volt * 1e3:.2f} us/mV, ramp {conversion.slope * 1e-6 * 1e3:.2f} mV/us, "
         f"comparator trip {comparator.trip_input * 1e6:+.0f} uV from VCMI, gain to the inverter stage {comparator.gain:.0f}")
+    say(f"the thermopile's noise bandwidth at the front-end output is {noise_bandwidth(front_end.thermopile) * 1e-6:.2f} MHz")
 
     # reading noise at each input
     model = ReadingNoise(front_end, discharge, comparator, conversion, slot, corner.kelvin)

@@ -31,6 +31,11 @@ class Spectrum:
         return Spectrum(self.frequency, np.minimum(self.density, other.at(self.frequency)))
 
 
+def noise_bandwidth(spectrum, reference=30e3):
+    """Integral of a low-pass spectrum over its value at a frequency in the flat band."""
+    return float(np.trapezoid(spectrum.density, spectrum.frequency) / spectrum.at(reference))
+
+
 def reading_weights(vx, vref):
     """Weights of each slot's input-referred error in Vx = (Tx - Toff) / (Tref - Toff) * Vref."""
     return {"offset": vx / vref - 1, "reference": -vx / vref, "input": 1.0}

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import ModelError, blocks, spice  # noqa: E402
 from model.conversion import BUDGET, Conversion  # noqa: E402
-from model.noise import (BOLTZMANN, Dense, Folded, Spectrum, count_variance, reading_weights,  # noqa: E402
-                         sampled_variance, sampling_charge_variance, worst)
+from model.noise import (BOLTZMANN, Dense, Folded, Spectrum, count_variance, noise_bandwidth,  # noqa: E402
+                         reading_weights, sampled_variance, sampling_charge_variance, worst)
 from model.reading import ReadingNoise, VREF  # noqa: E402
 from model.sequence import normal_slot, sequencer_constants, slot_starts, source_halves  # noqa: E402
 
@@ -151,6 +151,10 @@ def test_flicker_is_suppressed_by_the_difference_sampling():
     lower = np.logspace(-3, 9, 2401)
     deeper = sampled_variance(Spectrum(lower, 1e-10 / lower / (1 + (lower / 2e6) ** 2)), times, weights, HALF)
     assert deeper == near(chopped, rel=0.01)
+
+
+def test_one_pole_noise_bandwidth_is_pi_over_2_times_the_pole():
+    assert noise_bandwidth(one_pole(1e-16, 1.7e6)) == near(math.pi / 2 * 1.7e6, rel=2e-3)
 
 
 def test_off_grid_time_fails():

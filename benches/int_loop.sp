@@ -20,6 +20,11 @@ vphb phb 0 0
 vchop chop 0 {vdd}
 vidis_on idis_on 0 0
 
+* VCM from the chip through 1 kOhm, 100 nF at the pad
+vcm_src vcm_chip 0 dc 0.6
+rcm vcm_chip vcm 1k
+ccm vcm 0 100n
+
 * front-end output stand-in, 100 Ohm at the bias level
 vfe fe_src 0 0.6
 rfe fe_src fe_out 100
@@ -27,7 +32,7 @@ xw1 fe_out 0 cparasitic c=20f
 
 * comparator input stand-in, its first-stage pair
 xcmp_n cmp_dn vo cmp_tail 0 sg13_lv_nmos w=20u l=2u ng=2
-xcmp_p cmp_dp vcmi cmp_tail 0 sg13_lv_nmos w=20u l=2u ng=2
+xcmp_p cmp_dp vg cmp_tail 0 sg13_lv_nmos w=20u l=2u ng=2
 icmp_tail cmp_tail 0 dc 30u
 vcmp_dn cmp_dn 0 0.9
 vcmp_dp cmp_dp 0 0.9
@@ -44,7 +49,7 @@ xdis iref vg idis_on shrt vcmi vcms ib_fe ib_int ib_cmp vdd 0 discharge
 * integrator, with its own OTA unbiased
 * The loop can't be cut inside the subcircuit, so its OTA is left off and adds only its
 * capacitance, and a second int_ota closes the loop through the probe at its output.
-xint fe_out vg vo vcmi vcms phs phb chop rst shrt 0 vdd 0 integrator
+xint fe_out vg vo vcmi vcms vcm phs phb chop rst shrt 0 vdd 0 integrator
 xota vcmi vg ota_out ibias vdd 0 int_ota
 vprobe vo ota_out dc 0 ac 0
 iprobe 0 vo dc 0 ac 0

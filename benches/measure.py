@@ -13,11 +13,8 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
-
-    A complex vector appears as two columns under the same name (real, imaginary).
-    """
+def read_numbers(path):
+    """The header's names and the rows of finite numbers under them, one number for each name."""
     try:
         with open(path) as stream:
             header = stream.readline().split()
@@ -25,7 +22,7 @@ def read_table(path):
     except OSError as error:
         raise MeasureError(f"can't read {path}: {error}") from None
     if len(header) < 2:
-        raise MeasureError(f"{path} has no header of vector names (set wr_vecnames)")
+        raise MeasureError(f"{path} has no header of names")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
@@ -34,6 +31,15 @@ def read_table(path):
         raise MeasureError(f"{path} has {data.shape} numbers under {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds nan or inf")
+    return header, data
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector appears as two columns under the same name (real, imaginary).
+    """
+    header, data = read_numbers(path)
     columns = {"scale": data[:, 0]}
     index = 1
     while index < len(header):
@@ -175,6 +181,63 @@ def residual_offset(time, vo, offset_slot, input_slot, gain):
     return (slot_step(time, vo, *input_slot) - slot_step(time, vo, *offset_slot)) / gain
 
 
+# trip point under supply ripple
+
+TRIP_COLUMNS = ["mode", "step", "ripple", "width", "slope", "extra"]
+TRIP_MODES = {0: "short", 1: "normal"}
+
+
+def read_trip_runs(path):
+    """Rows of (mode, step, ripple, width, slope, extra) from the trip bench."""
+    header, data = read_numbers(path)
+    if header != TRIP_COLUMNS:
+        raise MeasureError(f"{path} does not start with the header '{' '.join(TRIP_COLUMNS)}'")
+    return data
+
+
+def trip_shifts(runs, gain, steps):
+    """Trip-point shift of each rippled step of one mode, referred to the input, V.
+
+    Each step adds charge worth one share of a ripple period of ramp. Two quiet runs at the first
+    and the last step give the width that the step would have without ripple, by a straight line.
+    A longer discharge means that VO had to rise further, so the shift is the width's excess times
+    the quiet ramp slope, divided by the VO change per volt of input.
+    """
+    quiet = runs[runs[:, 2] == 0]
+    rippled = runs[runs[:, 2] != 0]
+    ends = {int(step): (width, slope) for _, step, _, width, slope, _ in quiet}
+    if len(quiet) != 2 or set(ends) != {0, steps - 1}:
+        raise MeasureError(f"the quiet runs must be the steps 0 and {steps - 1}, not {sorted(ends)}")
+    if len(rippled) != steps or sorted(rippled[:, 1].astype(int)) != list(range(steps)):
+        raise MeasureError(f"the rippled runs must be the steps 0 to {steps - 1}, once each")
+    (first, slope), (last, _) = ends[0], ends[steps - 1]
+    if first <= 0 or last <= first or slope <= 0:
+        raise MeasureError(f"the quiet widths {first:g} and {last:g} s and slope {slope:g} V/s do not describe a rising ramp")
+    if np.any(rippled[:, 3] <= 0):
+        raise MeasureError("a rippled run has no DOUT pulse")
+    rippled = rippled[np.argsort(rippled[:, 1])]
+    expected = first + (last - first) * rippled[:, 1] / (steps - 1)
+    return (rippled[:, 3] - expected) * slope / gain
+
+
+def command_trip(args):
+    if args.gain <= 0:
+        raise MeasureError("the gain must be positive")
+    runs = read_trip_runs(args.file)
+    if len(runs) != len(TRIP_MODES) * (args.steps + 2):
+        raise MeasureError(f"the file holds {len(runs)} runs, not {len(TRIP_MODES) * (args.steps + 2)}")
+    spreads, worst = [], []
+    for mode, name in TRIP_MODES.items():
+        shifts = trip_shifts(runs[runs[:, 0] == mode], args.gain, args.steps)
+        print(f"{name}: trip shift by step, uV: " + " ".join(f"{shift * 1e6:+.2f}" for shift in shifts))
+        spreads.append(shifts.max() - shifts.min())
+        worst.append(np.abs(shifts).max())
+        print(f"{name}: spread {spreads[-1] * 1e6:.3f} uV")
+    figure("spread_uv", max(spreads) * 1e6)
+    figure("worst_uv", max(worst) * 1e6)
+    figure("extra_pulses", float(np.count_nonzero(runs[:, 5] != 0)))
+
+
 # trip latch
 
 def latch_shifts(starts, reset, after, level):
@@ -230,11 +293,23 @@ def command_margin(args):
             figure(name, margin)
 
 
+def applied(columns, value, name):
+    """A source value given on the command line, or the mean of the deck's own record of it."""
+    if name is None:
+        return value
+    record = signal(columns, name)
+    if np.ptp(record) > 1e-3 * abs(np.mean(record)) + 1e-9:
+        raise MeasureError(f"{name} is not constant through the run")
+    return float(np.mean(record))
+
+
 def command_reading(args):
     if math.isnan(args.vdd):
         raise MeasureError("the supply is unknown: give --vdd or set SIGNOFF_VDD")
     columns = read_table(args.file)
     time = columns["scale"]
+    args.vref = applied(columns, args.vref, args.vref_signal)
+    args.vin = applied(columns, args.vin, args.vin_signal)
     level = args.vdd / 2
     cycles = cycle_times(time, signal(columns, args.dout), signal(columns, args.frame), level)
     if len(cycles) < 2:
@@ -287,8 +362,12 @@ def main(argv=None):
     read.add_argument("file")
     read.add_argument("--dout", default="v(dout)")
     read.add_argument("--frame", default="v(frame)")
-    read.add_argument("--vref", type=float, required=True, help="reference, V")
-    read.add_argument("--vin", type=float, required=True, help="true input, V")
+    reference = read.add_mutually_exclusive_group(required=True)
+    reference.add_argument("--vref", type=float, help="reference, V")
+    reference.add_argument("--vref-signal", help="vector holding the applied reference, V")
+    source = read.add_mutually_exclusive_group(required=True)
+    source.add_argument("--vin", type=float, help="true input, V")
+    source.add_argument("--vin-signal", help="vector holding the applied input, V")
     read.add_argument("--supply", help="current of the supply source (ngspice sign), averaged over the quiet cycle")
     read.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     read.set_defaults(run=command_reading)
@@ -304,6 +383,12 @@ def main(argv=None):
     offset.add_argument("--bias-at", type=float, required=True, help="end of a bias half, s")
     offset.add_argument("--fe-gain", type=float, required=True, help="front-end gain")
     offset.set_defaults(run=command_offset)
+
+    trip = commands.add_parser("trip", help="trip-point spread over ripple phases")
+    trip.add_argument("file")
+    trip.add_argument("--gain", type=float, required=True, help="VO change per volt of input over one slot")
+    trip.add_argument("--steps", type=int, default=12, help="charge steps across one ripple period")
+    trip.set_defaults(run=command_trip)
 
     args = parser.parse_args(argv)
     try:

@@ -56,10 +56,10 @@ vrst_n rst_n 0 dc {vdd}
 * circuit under test
 xprot vin vref vcm vq vdd 0 inprot
 xfe vin vref vcm fe_out chop sel_in sel_ref g13 ib_fe vq vdd 0 frontend
-xint fe_out vg vo vcmi vcms phs phb chop rst shrt ib_int vdd 0 integrator
+xint fe_out vg vo vcmi vcms vcm phs phb chop rst shrt ib_int vdd 0 integrator
 xdis iref vg idis_on shrt vcmi vcms ib_fe ib_int ib_cmp vdd 0 discharge
 xpg clk src_hi src_lo chop phs phb vdd 0 phasegen
-xcmp vo vcmi win rst_n ib_cmp dout idis_on vdd 0 comparator
+xcmp vo vg win rst_n ib_cmp dout idis_on vdd 0 comparator
 cdout dout 0 2p
 
 .tran 20n 48u

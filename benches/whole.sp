@@ -1,4 +1,4 @@
-* larch-pile whole circuit, short measurement, 1.000 mV quiet then rippled
+* larch-pile whole circuit, a quiet then a rippled cycle
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -7,7 +7,11 @@
 .include ../ip/larch_pile.sp
 
 .param vdd=1.2
-.param ripple_on=120u
+.param vin=1m vref=2m gain13=0 short=1 phase=0
+* The ripple starts after the first cycle's last trip and 5 us before the second cycle, at a
+* share of its own period set by phase.
+.param cycle={short ? 120u : 498u}
+.param ripple_on={cycle + phase*333.33n}
 * The floating 2 mV reference source stopped the run on 'timestep too small' at 1e-13 A; 1 TOhm
 * from every node to ground and a 1 pA current tolerance let it through. At typical the reading
 * moves by 0.013 uV between reltol 1e-4 with a 1e-16 C charge tolerance and reltol 2e-4 without
@@ -24,15 +28,16 @@ vripple_hold vdd vdd_rip pwl(0 25m {ripple_on} 25m {ripple_on+1n} 0)
 vcm_src vcm_chip 0 dc 0.6
 rcm vcm_chip vcm 1k
 ccm vcm 0 100n
-vx vx_p vcm dc 1m
+vx vx_p vcm dc {vin}
 rth vx_p vin 10k
-vr vr_p vcm dc 2m
+vr vr_p vcm dc {vref}
 rref vr_p vref 100
 
 * pads
 cpad_in vin 0 150f
 cpad_ref vref 0 150f
 cpad_cm vcm 0 150f
+cpad_iref iref 0 150f
 
 * reference current
 iref 0 iref dc 5u
@@ -42,9 +47,9 @@ vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 4.5u 0 4.502u {vdd})
 rrst rst_src rst_n 1k
-vshort short_src 0 dc {vdd}
+vshort short_src 0 dc {short*vdd}
 rshort short_src short 1k
-vgain gain_src 0 dc 0
+vgain gain_src 0 dc {gain13*vdd}
 rgain gain_src gain13 1k
 
 * host loads
@@ -53,12 +58,14 @@ cframe frame 0 2p
 
 xdut vdd 0 vin vref vcm iref clk rst_n gain13 short dout frame larch_pile
 
-.tran 20n 246u
+.tran 20n {4.5u + 2*cycle + 1.5u}
 .control
-save v(dout) v(frame) i(vsupply)
+save v(dout) v(frame) i(vsupply) v(vx_p) v(vr_p) v(vcm)
 run
+let vin_applied = v(vx_p) - v(vcm)
+let vref_applied = v(vr_p) - v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt v(dout) v(frame) i(vsupply)
+wrdata whole.txt v(dout) v(frame) i(vsupply) vin_applied vref_applied
 .endc
 .end

@@ -1,25 +1,34 @@
 * Discharge comparator with trip latch
 
-.subckt comparator VO VCMI WIN RST_N IBIAS DOUT IDIS_ON VDD VSS
+.subckt comparator VO VG WIN RST_N IBIAS DOUT IDIS_ON VDD VSS
 
 * bias mirror, 10 uA in
 * Two-micron channels keep the copies accurate, because this process's NMOS has a low output
 * resistance and the copies sit at different drain voltages.
 xmbias IBIAS IBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-xmtail1 tail1 IBIAS VSS VSS sg13_lv_nmos w=40u l=2u ng=10
-xmtail2 tail2 IBIAS VSS VSS sg13_lv_nmos w=32u l=2u ng=8
-xmsink3 stage3 IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
-xmpref pbias IBIAS VSS VSS sg13_lv_nmos w=4u l=2u
-xmpdiode pbias pbias VDD VDD sg13_lv_pmos w=2u l=4u
-* 0.5 pF keeps the tails' drain kicks at the trip off the bias line
 xcbias IBIAS VSS cap_cmim w=18u l=18u
+
+* bias filter, 1 MOhm and 2 pF
+* The pair's gate on VG takes charge from every node under it that moves, so the copies take the
+* bias current, which carries the supply ripple of its PMOS source, through a 2 us low-pass.
+xrbf IBIAS nbias VSS rhigh w=0.5u l=77u b=3
+xcbf nbias VSS cap_cmim w=37u l=37u
+
+* bias copies
+xmtail1 tail1 nbias VSS VSS sg13_lv_nmos w=40u l=2u ng=10
+xmtail2 tail2 nbias VSS VSS sg13_lv_nmos w=32u l=2u ng=8
+xmsink3 stage3 nbias VSS VSS sg13_lv_nmos w=1u l=2u
+xmpref pbias nbias VSS VSS sg13_lv_nmos w=4u l=2u
+xmpdiode pbias pbias VDD VDD sg13_lv_pmos w=2u l=4u
+xcpb VDD pbias cap_cmim w=37u l=37u
 
 * cascode bias, 5 uA
 * Tracks the input pair's source, so the pair keeps about 0.15 V across it at any input level.
 * The wide PMOS pair stays saturated with 0.2 V across it, so the cascode gate does not follow
 * the supply.
-xmcref cbias IBIAS VSS VSS sg13_lv_nmos w=4u l=2u
+xmcref cbias nbias VSS VSS sg13_lv_nmos w=4u l=2u
 xmcbias cbias cbias VDD VDD sg13_lv_pmos w=8u l=1u
+xccb VDD cbias cap_cmim w=37u l=37u
 xmcsrc cascode cbias VDD VDD sg13_lv_pmos w=8u l=1u
 xmcdiode cascode cascode casref VSS sg13_lv_nmos w=7.5u l=1u
 xrcas casref tail1 VSS rppd w=0.5u l=52u b=0
@@ -28,14 +37,17 @@ xccas cascode VSS cap_cmim w=37u l=37u
 
 * first preamp stage, 45 uA in the pair
 * The cascodes keep the supply ripple on out1n and out1p off the pair's drains. Without them,
-* each ripple edge kicks VCMI through the pair's gate-drain capacitance.
+* each ripple edge kicks VG through the pair's gate-drain capacitance.
 * PMOS sources feed two thirds of the pair's current in below the cascodes, where they have
 * 0.5 V to run at a large overdrive and low noise. The 39 kOhm rppd loads carry the rest and
 * drop only about 0.3 V, which leaves the cascodes saturated at fast devices, 85 C and 1.14 V.
 * The pair runs in weak inversion for the most gm per current, and its 40 um2 gates keep
 * flicker noise small against the thermal noise.
+* The reference is the integrator's summing node VG, not VCMI, so the pair sees the voltage
+* across Cint. VCMI jumps by millivolts at every supply edge and VO follows it only after the
+* OTA's loop delay.
 xmin1 drain1n VO tail1 VSS sg13_lv_nmos w=20u l=2u ng=2
-xmin2 drain1p VCMI tail1 VSS sg13_lv_nmos w=20u l=2u ng=2
+xmin2 drain1p VG tail1 VSS sg13_lv_nmos w=20u l=2u ng=2
 xmsrc1 drain1n pbias VDD VDD sg13_lv_pmos w=6u l=4u ng=3
 xmsrc2 drain1p pbias VDD VDD sg13_lv_pmos w=6u l=4u ng=3
 xmcas1 out1n cascode drain1n VSS sg13_lv_nmos w=10u l=1u
@@ -60,7 +72,7 @@ xmgain stage3 out2 VDD VDD sg13_lv_pmos w=2.3u l=2u
 
 * squaring inverters
 * Long channels in the first inverter limit its crowbar current to 3 uA while VO rests near
-* VCMI. The rest are minimum gates.
+* VG. The rest are minimum gates.
 xmsq1n sq1 stage3 VSS VSS sg13_lv_nmos w=0.5u l=1u
 xmsq1p sq1 stage3 VDD VDD sg13_lv_pmos w=1u l=1u
 xmsq2n sq2 sq1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -28,6 +28,12 @@ xmpm1 pmaster pcas pmid VDD sg13_lv_pmos w=20u l=0.5u ng=2
 xrpc VDD prep VSS rppd w=0.5u l=29u b=1
 xmpc pcas pcas prep VDD sg13_lv_pmos w=20u l=0.5u ng=2
 
+* gate ties to VDD, 5 pF each
+* The mirror and cascode gates must follow a supply edge at once, or every PMOS copy, the taps
+* among them, carries a current spike at each edge of the ripple.
+xcpm VDD pmaster cap_cmim w=57.7u l=57.7u
+xcpc VDD pcas cap_cmim w=57.7u l=57.7u
+
 * bias outputs, 20, 10 and 10 uA, whole fingers of the master
 xmf0 fe0 pmaster VDD VDD sg13_lv_pmos w=80u l=1u ng=8
 xmf1 IB_FE pcas fe0 VDD sg13_lv_pmos w=80u l=0.5u ng=8
@@ -52,27 +58,74 @@ xmts1 VCMS pcas taps VDD sg13_lv_pmos w=240u l=0.5u ng=24
 xrs VCMS VSS VSS rppd w=2u l=97.12u b=0
 xcs VCMS VSS cap_cmim w=82u l=82u
 
-* Idis chain, 750 nA into 20 sink units
-* PMOS in strong inversion with 10 um channels for low noise; cascoded diode so the
-* sinks copy it at its own drain voltage.
-xmpd pdis pdis VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-xmpo dcas pdis VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-xmdc dcas dcas dgate VSS sg13_lv_nmos w=20u l=1u ng=20
-xmd dgate dgate VSS VSS sg13_lv_nmos w=10u l=50u ng=20
+* Idis chain, 750 nA into 20 diode units
+xmpd pdis pdis VDD VDD sg13_lv_pmos w=8u l=40u ng=1
+xmpo dgate pdis VDD VDD sg13_lv_pmos w=8u l=40u ng=1
+xmd dgate dgate dsrc VSS sg13_lv_nmos w=10u l=50u ng=20
+xrd dsrc VSS VSS rhigh w=0.5u l=36u b=3
 
-* sink halves, 37.5 nA each
-* Each unit is 0.5/50 um, strong inversion (gm/Id about 12) for low noise, cascoded for
-* about 3 GOhm at VG.
-xmh1 h1 dgate VSS VSS sg13_lv_nmos w=0.5u l=50u ng=1
-xmh1c sink dcas h1 VSS sg13_lv_nmos w=1u l=1u ng=1
-xmh2 h2 dgate VSS VSS sg13_lv_nmos w=0.5u l=50u ng=1
-xmh2c half2 dcas h2 VSS sg13_lv_nmos w=1u l=1u ng=1
+* sink gate filter, 14.5 MOhm and 19 pF, 0.6 kHz
+* The chain's flicker noise near the slot rate does not cancel in the reading. The sink gate
+* takes about 1.5 ms to settle after power-up.
+xrf1 dgate fmid VSS rhigh w=0.5u l=74u b=29
+xrf2 fmid sgate VSS rhigh w=0.5u l=74u b=29
+xcf1 sgate VSS cap_cmim w=80u l=80u
+xcf2 sgate VSS cap_cmim w=80u l=80u
+
+* sink parts, 41.7 and 34.1 nA
+* The first part alone discharges the short measurement. At 0.55 of the whole rather than half,
+* the longest short discharge stays 2.5 us inside its 18 us window at the slow capacitor corner.
+* Resistor units under each sink, 18 and 22 against one under the 20-unit diode, set the ratio.
+* They drop about 0.35 V, so their thermal noise, not the MOS noise, sets the current noise, and
+* they give the sink gigaohms without a cascode.
+xmh1 sink sgate s1_0 VSS sg13_lv_nmos w=0.5u l=50u ng=1
+xmh2 half2 sgate s2_0 VSS sg13_lv_nmos w=0.5u l=50u ng=1
+xr1_0 s1_0 s1_1 VSS rhigh w=0.5u l=36u b=3
+xr1_1 s1_1 s1_2 VSS rhigh w=0.5u l=36u b=3
+xr1_2 s1_2 s1_3 VSS rhigh w=0.5u l=36u b=3
+xr1_3 s1_3 s1_4 VSS rhigh w=0.5u l=36u b=3
+xr1_4 s1_4 s1_5 VSS rhigh w=0.5u l=36u b=3
+xr1_5 s1_5 s1_6 VSS rhigh w=0.5u l=36u b=3
+xr1_6 s1_6 s1_7 VSS rhigh w=0.5u l=36u b=3
+xr1_7 s1_7 s1_8 VSS rhigh w=0.5u l=36u b=3
+xr1_8 s1_8 s1_9 VSS rhigh w=0.5u l=36u b=3
+xr1_9 s1_9 s1_10 VSS rhigh w=0.5u l=36u b=3
+xr1_10 s1_10 s1_11 VSS rhigh w=0.5u l=36u b=3
+xr1_11 s1_11 s1_12 VSS rhigh w=0.5u l=36u b=3
+xr1_12 s1_12 s1_13 VSS rhigh w=0.5u l=36u b=3
+xr1_13 s1_13 s1_14 VSS rhigh w=0.5u l=36u b=3
+xr1_14 s1_14 s1_15 VSS rhigh w=0.5u l=36u b=3
+xr1_15 s1_15 s1_16 VSS rhigh w=0.5u l=36u b=3
+xr1_16 s1_16 s1_17 VSS rhigh w=0.5u l=36u b=3
+xr1_17 s1_17 VSS VSS rhigh w=0.5u l=36u b=3
+xr2_0 s2_0 s2_1 VSS rhigh w=0.5u l=36u b=3
+xr2_1 s2_1 s2_2 VSS rhigh w=0.5u l=36u b=3
+xr2_2 s2_2 s2_3 VSS rhigh w=0.5u l=36u b=3
+xr2_3 s2_3 s2_4 VSS rhigh w=0.5u l=36u b=3
+xr2_4 s2_4 s2_5 VSS rhigh w=0.5u l=36u b=3
+xr2_5 s2_5 s2_6 VSS rhigh w=0.5u l=36u b=3
+xr2_6 s2_6 s2_7 VSS rhigh w=0.5u l=36u b=3
+xr2_7 s2_7 s2_8 VSS rhigh w=0.5u l=36u b=3
+xr2_8 s2_8 s2_9 VSS rhigh w=0.5u l=36u b=3
+xr2_9 s2_9 s2_10 VSS rhigh w=0.5u l=36u b=3
+xr2_10 s2_10 s2_11 VSS rhigh w=0.5u l=36u b=3
+xr2_11 s2_11 s2_12 VSS rhigh w=0.5u l=36u b=3
+xr2_12 s2_12 s2_13 VSS rhigh w=0.5u l=36u b=3
+xr2_13 s2_13 s2_14 VSS rhigh w=0.5u l=36u b=3
+xr2_14 s2_14 s2_15 VSS rhigh w=0.5u l=36u b=3
+xr2_15 s2_15 s2_16 VSS rhigh w=0.5u l=36u b=3
+xr2_16 s2_16 s2_17 VSS rhigh w=0.5u l=36u b=3
+xr2_17 s2_17 s2_18 VSS rhigh w=0.5u l=36u b=3
+xr2_18 s2_18 s2_19 VSS rhigh w=0.5u l=36u b=3
+xr2_19 s2_19 s2_20 VSS rhigh w=0.5u l=36u b=3
+xr2_20 s2_20 s2_21 VSS rhigh w=0.5u l=36u b=3
+xr2_21 s2_21 VSS VSS rhigh w=0.5u l=36u b=3
 
 * quiet rail for the steering drivers and the switch n-wells, 0.7 us
 xrq VDD vqd VSS rhigh w=0.5u l=37u b=1
 xcq vqd VSS cap_cmim w=45u l=45u
 
-* short measurement, second half to VCMS, minimum size
+* short measurement, second part to VCMS, minimum size
 xss1 half2 shrt_q sink vqd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xss2 half2 shrt_b VCMS vqd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
@@ -98,4 +151,5 @@ xw3 sink VSS cparasitic c=2f
 xw4 half2 VSS cparasitic c=2f
 xw5 pmaster VSS cparasitic c=10f
 xw6 pcas VSS cparasitic c=10f
+xw7 IREF VSS cparasitic c=10f
 .ends discharge

@@ -4,14 +4,17 @@ from dataclasses import dataclass
 
 from . import ModelError
 
+# VCM at its pin, which sets the pedestal as Cp times VCM
+VCM = 0.6
+
 # normal measurement at gain 51, from the architecture's conversion budget: value and tolerance
 BUDGET = {
     "transfers": (48, 0.0),
     "cs": (0.25e-12, 0.15),
-    "cp": (50e-15, 0.15),
+    "cp": (64e-15, 0.15),
     "cint": (8.64e-12, 0.15),
-    "idis": (75e-9, 0.10),
-    "pedestal": (40e-15, 0.25),
+    "idis": (75.8e-9, 0.10),
+    "pedestal": (38.6e-15, 0.15),
     "gain": (51.0, 0.05),
 }
 

@@ -203,6 +203,24 @@ def test_reading_known_pulses(tmp_path, capsys):
     assert figures["tx_us"] == pytest.approx(15.02, abs=1e-3)
 
 
+@pytest.mark.parametrize("vin, vref, expected", [(1e-3, 2e-3, 4.0), (1e-3, 4e-3, 1008.0), (-1e-3, 2e-3, 2004.0)])
+def test_reading_applied_sources_from_file(tmp_path, capsys, vin, vref, expected):
+    time, dout, frame = cycle_waveforms([(10e-6, 20e-6, 15e-6), (10e-6, 20e-6, 15.02e-6)])
+    path = write(tmp_path / "whole.txt", ["time", "v(dout)", "v(frame)", "vin_applied", "vref_applied"],
+                 [time, dout, frame, np.full_like(time, vin), np.full_like(time, vref)])
+    code, figures, _ = run(["reading", path, "--vref-signal", "vref_applied", "--vin-signal", "vin_applied", "--vdd", "1.2"], capsys)
+    assert code == 0
+    assert figures["error_uv"] == pytest.approx(expected, abs=0.01)
+
+
+def test_reading_moving_source_fails(tmp_path, capsys):
+    time, dout, frame = cycle_waveforms([(10e-6, 20e-6, 15e-6), (10e-6, 20e-6, 15.02e-6)])
+    path = write(tmp_path / "whole.txt", ["time", "v(dout)", "v(frame)", "vin_applied", "vref_applied"],
+                 [time, dout, frame, np.full_like(time, 1e-3), 2e-3 + 1e-4 * time / time[-1]])
+    code, figures, error = run(["reading", path, "--vref-signal", "vref_applied", "--vin-signal", "vin_applied", "--vdd", "1.2"], capsys)
+    assert code == 1 and not figures and "constant" in error
+
+
 def test_supply_current_of_quiet_cycle(tmp_path, capsys):
     time, dout, frame = cycle_waveforms([(10e-6, 20e-6, 15e-6), (10e-6, 20e-6, 15e-6)])
     quiet_end = 1e-6 + 120e-6
@@ -329,6 +347,97 @@ def test_latch_without_any_pulse_fails():
     time = np.linspace(0, 100e-6, 20001)
     with pytest.raises(measure.MeasureError):
         measure.latch_shifts([(time, np.zeros_like(time))], (time, np.zeros_like(time)), 0, 0.6)
+
+
+# trip point under ripple
+
+def trip_rows(mode, first, step_width, shifts=None, slope=26e3, extra=0, steps=12):
+    """Quiet runs at the first and last step, then rippled steps whose widths carry the given shifts, s."""
+    shifts = np.zeros(steps) if shifts is None else np.asarray(shifts)
+    rows = [(mode, 0, 0, first, slope, 0), (mode, steps - 1, 0, first + (steps - 1) * step_width, slope, 0)]
+    rows += [(mode, step, 1, first + step * step_width + shifts[step], slope * 1.1, extra) for step in range(steps)]
+    return rows
+
+
+def trip_file(path, rows):
+    with open(path, "w") as stream:
+        stream.write("mode step ripple width slope extra\n")
+        stream.writelines(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows)
+    return str(path)
+
+
+def test_trip_known_spread(tmp_path, capsys):
+    shifts = np.zeros(12)
+    shifts[3], shifts[8] = 4e-9, -2e-9
+    rows = trip_rows(0, 1.5e-6, 28e-9, shifts) + trip_rows(1, 1.6e-6, 28e-9, slope=8.7e3)
+    code, figures, _ = run(["trip", trip_file(tmp_path / "trip.txt", rows), "--gain", "70.8"], capsys)
+    assert code == 0
+    assert figures["spread_uv"] == pytest.approx(6e-9 * 26e3 / 70.8 * 1e6, rel=1e-3)
+    assert figures["worst_uv"] == pytest.approx(4e-9 * 26e3 / 70.8 * 1e6, rel=1e-3)
+    assert figures["extra_pulses"] == 0
+
+
+def test_trip_later_trip_is_higher():
+    runs = np.array(trip_rows(0, 1.5e-6, 28e-9, np.full(12, 1e-9)))
+    assert np.all(measure.trip_shifts(runs, 70.8, 12) > 0)
+
+
+def test_trip_steps_follow_the_quiet_line():
+    runs = np.array(trip_rows(0, 1.5e-6, 28e-9))
+    assert np.allclose(measure.trip_shifts(runs, 70.8, 12), 0, atol=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trip_worst_mode_in_both_orders(tmp_path, capsys, order):
+    small = trip_rows(0, 1.5e-6, 28e-9, np.arange(12) * 1e-10)
+    large = trip_rows(1, 1.6e-6, 28e-9, np.arange(12) * 1e-9, slope=8.7e3)
+    rows = (small + large) if order == 1 else (large + small)
+    code, figures, _ = run(["trip", trip_file(tmp_path / "trip.txt", rows[::order]), "--gain", "70.8"], capsys)
+    assert code == 0
+    assert figures["spread_uv"] == pytest.approx(11e-9 * 8.7e3 / 70.8 * 1e6, rel=1e-3)
+
+
+def test_trip_extra_pulses_counted(tmp_path, capsys):
+    rows = trip_rows(0, 1.5e-6, 28e-9, extra=1) + trip_rows(1, 1.6e-6, 28e-9)
+    code, figures, _ = run(["trip", trip_file(tmp_path / "trip.txt", rows), "--gain", "70.8"], capsys)
+    assert code == 0 and figures["extra_pulses"] == 12
+
+
+def test_trip_missing_step_fails(tmp_path, capsys):
+    rows = trip_rows(0, 1.5e-6, 28e-9)[:-1] + trip_rows(1, 1.6e-6, 28e-9)
+    code, figures, _ = run(["trip", trip_file(tmp_path / "trip.txt", rows), "--gain", "70.8"], capsys)
+    assert code == 1 and not figures
+
+
+def test_trip_missing_mode_fails(tmp_path, capsys):
+    rows = trip_rows(0, 1.5e-6, 28e-9)
+    code, figures, _ = run(["trip", trip_file(tmp_path / "trip.txt", rows), "--gain", "70.8"], capsys)
+    assert code == 1 and not figures
+
+
+def test_trip_without_second_quiet_run_fails():
+    runs = np.array(trip_rows(0, 1.5e-6, 28e-9)[1:])
+    with pytest.raises(measure.MeasureError):
+        measure.trip_shifts(runs, 70.8, 12)
+
+
+def test_trip_falling_ramp_fails():
+    runs = np.array(trip_rows(0, 1.5e-6, 28e-9, slope=-26e3))
+    with pytest.raises(measure.MeasureError):
+        measure.trip_shifts(runs, 70.8, 12)
+
+
+def test_trip_run_without_pulse_fails():
+    rows = trip_rows(0, 1.5e-6, 28e-9)
+    rows[7] = rows[7][:3] + (0.0,) + rows[7][4:]
+    with pytest.raises(measure.MeasureError):
+        measure.trip_shifts(np.array(rows), 70.8, 12)
+
+
+@pytest.mark.parametrize("case", ["garbled.txt", "no_header.txt", "absent.txt"])
+def test_trip_broken_file_fails(capsys, case):
+    code, figures, error = run(["trip", os.path.join(CASES, case), "--gain", "70.8"], capsys)
+    assert code == 1 and not figures and error.startswith("Error:")
 
 
 # broken inputs

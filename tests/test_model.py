@@ -231,11 +231,11 @@ def budget_conversion(**changes):
 def test_conversion_matches_the_budget_table():
     conversion = budget_conversion()
     assert conversion.charge_per_volt * 1e-3 == near(0.612e-12, rel=1e-3)
-    assert conversion.seconds_per_volt * 1e-3 == near(8.16e-6, rel=1e-3)
-    assert conversion.discharge_time(0.0) == near(25.6e-6, rel=1e-3)
-    assert conversion.discharge_time(-2.5e-3) == near(5.2e-6, rel=1e-2)
-    assert conversion.discharge_time(2.5e-3) == near(46.0e-6, rel=1e-2)
-    assert conversion.slope == near(8.68e3, rel=1e-3)
+    assert conversion.seconds_per_volt * 1e-3 == near(8.074e-6, rel=1e-3)
+    assert conversion.discharge_time(0.0) == near(24.44e-6, rel=1e-3)
+    assert conversion.discharge_time(-2.5e-3) == near(4.26e-6, rel=1e-2)
+    assert conversion.discharge_time(2.5e-3) == near(44.63e-6, rel=1e-2)
+    assert conversion.slope == near(8.773e3, rel=1e-3)
     conversion.check()
 
 
@@ -336,8 +336,8 @@ def test_good_noise_output_reads(tmp_path):
 
 
 def test_capacitors_from_the_netlist():
-    found = blocks.netlist_capacitors(ROOT / "ip" / "integrator.sp")
-    assert found == {"xcs": "w=12.86u l=12.86u", "xcp": "w=5.72u l=5.72u", "xci1": "w=30.98u l=30.98u",
+    found = blocks.netlist_capacitors(CASES / "model_integrator.sp")
+    assert found == {"xcs": "w=12.86u l=12.86u", "xcp": "w=6.5u l=6.5u", "xci1": "w=30.98u l=30.98u",
                      "xci2": "w=69.28u l=69.28u"}
     with pytest.raises(ModelError):
         blocks.netlist_capacitors(CASES / "model_integrator_no_cp.sp")

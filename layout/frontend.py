@@ -1,0 +1,537 @@
+# Front-end layout
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from drawing import M1, M2, M3, M4, M5, TM1, Canvas, snap  # noqa: E402
+from parts import mim_array, mos_row, resistor, tap  # noqa: E402
+
+OUTPUT = "build/layout/frontend.gds"
+
+# Sizes as in ip/frontend.sp, ip/chopper.sp and ip/fe_amp.sp: kind, W (um), L (um), fingers drawn.
+MOS = {
+    # source select and chop switches
+    "sin_n": ("nmos", 40, 0.13, 4),
+    "sin_p": ("pmos", 40, 0.13, 4),
+    "sref_n": ("nmos", 40, 0.13, 4),
+    "sref_p": ("pmos", 160, 0.13, 16),
+    "scm_n": ("nmos", 40, 0.13, 4),
+    "scm_p": ("pmos", 160, 0.13, 16),
+    "bal": ("nmos", 70, 0.13, 7),
+    "chop_n": ("nmos", 80, 0.13, 8),
+    "chop_p": ("pmos", 100, 0.13, 10),
+    "bias_n": ("nmos", 100, 0.13, 10),
+    "bias_p": ("pmos", 80, 0.13, 8),
+    # chop drivers, refill and keeper
+    "drv1p": ("pmos", 10, 0.3, 1),
+    "drv1n": ("nmos", 3, 0.5, 1),
+    "drv1m": ("nmos", 3, 0.5, 1),
+    "drv1o": ("nmos", 3, 0.5, 1),
+    "drv2p": ("pmos", 10, 0.3, 1),
+    "drv2n": ("nmos", 2, 0.5, 1),
+    "drv2m": ("nmos", 2, 0.5, 1),
+    "drv2o": ("nmos", 2, 0.5, 1),
+    "fill_b": ("pmos", 1, 0.5, 1),
+    "fill_t": ("pmos", 1, 0.5, 1),
+    "keep": ("pmos", 0.5, 2, 1),
+    # select and gain logic on VQ
+    "ii1p": ("pmos", 2, 0.13, 1),
+    "ii1n": ("nmos", 1, 0.13, 1),
+    "ii2p": ("pmos", 2, 0.13, 1),
+    "ii2n": ("nmos", 1, 0.13, 1),
+    "ir1p": ("pmos", 2, 0.13, 1),
+    "ir1n": ("nmos", 1, 0.13, 1),
+    "ir2p": ("pmos", 2, 0.13, 1),
+    "ir2n": ("nmos", 1, 0.13, 1),
+    "nor1p": ("pmos", 4, 0.13, 1),
+    "nor2p": ("pmos", 4, 0.13, 1),
+    "nor1n": ("nmos", 1, 0.13, 1),
+    "nor2n": ("nmos", 1, 0.13, 1),
+    "im1p": ("pmos", 2, 0.13, 1),
+    "im1n": ("nmos", 1, 0.13, 1),
+    "ig1p": ("pmos", 2, 0.13, 1),
+    "ig1n": ("nmos", 1, 0.13, 1),
+    "ig2p": ("pmos", 2, 0.13, 1),
+    "ig2n": ("nmos", 1, 0.13, 1),
+    "ig3p": ("pmos", 2, 0.13, 1),
+    "ig3n": ("nmos", 1, 0.13, 1),
+    "ig4p": ("pmos", 2, 0.13, 1),
+    "ig4n": ("nmos", 1, 0.13, 1),
+    # gain switches
+    "g51n": ("nmos", 240, 0.13, 24),
+    "g51p": ("pmos", 240, 0.13, 24),
+    "g13n": ("nmos", 40, 0.13, 4),
+    "g13p": ("pmos", 40, 0.13, 4),
+    # amplifier
+    "mbias": ("nmos", 9, 1, 1),
+    "tail": ("nmos", 540, 1, 60),
+    "m1": ("nmos", 250, 0.5, 25),
+    "m2": ("nmos", 250, 0.5, 25),
+    "mp1": ("pmos", 400, 2, 40),
+    "mp2": ("pmos", 400, 2, 40),
+    "mpc1": ("pmos", 200, 0.3, 20),
+    "mpc2": ("pmos", 200, 0.3, 20),
+    "mcg1": ("pmos", 640, 0.5, 64),
+    "mcg2": ("pmos", 640, 0.5, 64),
+    "mn1": ("nmos", 40, 2, 4),
+    "mn2": ("nmos", 40, 2, 4),
+    "mo": ("nmos", 60, 2, 6),
+    "mpl": ("pmos", 150, 1, 15),
+    "sb1": ("nmos", 9, 1, 1),
+    "sc1": ("nmos", 9, 1, 1),
+    "pb1": ("pmos", 11.6, 2, 2),
+    "db1": ("pmos", 200, 10, 10),
+    "sb2": ("nmos", 4.5, 1, 1),
+    "sc2": ("nmos", 4.5, 1, 1),
+    "pb2": ("pmos", 0.9, 2, 1),
+    "db2": ("pmos", 200, 10, 10),
+    "sbo": ("nmos", 4.5, 1, 1),
+    "sco": ("nmos", 4.5, 1, 1),
+    "pbo": ("pmos", 10, 1, 1),
+    "dbo": ("pmos", 50, 10, 5),
+}
+
+# Feedback string of rppd units: unit W and L (um), then units from VCM to tap51, tap51 to mid2,
+# mid2 to tap13 (with the shunt in parallel), tap13 to OUT.
+STRING_UNIT = (4.0, 2.0)
+STRING = {"tap51": 1, "mid2": 2, "tap13": 1, "shunt": 12, "out": 47}
+STRING_ROWS = 3
+
+# Other resistors: kind, W, L, bends, as in the schematic.
+RESISTORS = {
+    "rres": ("rhigh", 0.5, 74, 29),
+    "rbf": ("rhigh", 0.5, 184, 9),
+    "rbf2": ("rhigh", 0.5, 184, 9),
+    "rz": ("rppd", 1, 5, 0),
+}
+
+# MIM capacitors: side of the schematic's square cap_cmim (um), top and bottom plate nets. Each one is
+# drawn as 2 x 2 units of half the side.
+MIMS = {
+    "cres_b1": (57.7, "reservoir_b", "VSS"),
+    "cres_b2": (57.7, "reservoir_b", "VSS"),
+    "cres_t1": (57.7, "reservoir_t", "VSS"),
+    "cres_t2": (57.7, "reservoir_t", "VSS"),
+    "cvcm": (51.6, "VCM", "VSS"),
+    "cbf": (57.7, "nbias", "VSS"),
+    "cbf2": (36.5, "nsink", "VSS"),
+    "cc1": (61, "zero", "OUT"),
+    "cc2": (61, "zero", "OUT"),
+    "cl1": (57.7, "OUT", "VSS"),
+    "cl2": (57.7, "OUT", "VSS"),
+}
+
+
+def finger(name):
+    kind, width, length, count = MOS[name]
+    each = width / count
+    if abs(each * 100 - round(each * 100)) > 1e-6:
+        raise ValueError(f"{name}: {width} um in {count} fingers is no multiple of 10 nm a finger")
+    return kind, length, round(each, 3), count
+
+
+def spec(*names):
+    """kind, L, finger width and total fingers of devices drawn together in one PCell."""
+    found = {finger(name)[:3] for name in names}
+    if len(found) != 1:
+        raise ValueError(f"{names} differ in kind, length or finger width: {found}")
+    return (*found.pop(), sum(finger(name)[3] for name in names))
+
+
+def alternate(count, outer, inner):
+    """Stripe nets for count fingers of one device: outer, inner, outer, ..."""
+    return [outer if index % 2 == 0 else inner for index in range(count + 1)]
+
+
+def row(cv, names, x, y, gates, stripes, **options):
+    kind, length, width, count = spec(*names)
+    dummies = sum(1 for gate in gates if gate.startswith("*"))
+    if len(gates) - dummies != count:
+        raise ValueError(f"{names}: {len(gates) - dummies} fingers drawn, {count} in the table")
+    return mos_row(cv, kind, x, y, length, width, gates, stripes, **options)
+
+
+def string_chain():
+    """The units in the order they are laid, each as (node at its start, node at its end, chain)."""
+    units, node = [], "VCM"
+    for target in ("tap51", "mid2", "tap13", "out"):
+        for index in range(STRING[target]):
+            end = ("OUT" if target == "out" else target) if index == STRING[target] - 1 else f"{target}_{index}"
+            units.append((node, end, "main"))
+            node = end
+    node = "mid2"
+    for index in range(STRING["shunt"]):
+        end = "tap13" if index == STRING["shunt"] - 1 else f"shunt_{index}"
+        units.append((node, end, "shunt"))
+        node = end
+    return units
+
+
+def draw_string(cv, x, y):
+    """Serpentine of unit rppd in rows, a shorted dummy at each row end. Returns the terminals of named nodes."""
+    width, length = STRING_UNIT
+    units = string_chain()
+    per_row = -(-len(units) // STRING_ROWS)
+    pitch_x, pitch_y = width + 0.9, length + 2.4
+    nodes = {}
+    placed = []
+
+    # place units and dummies
+    for row in range(STRING_ROWS):
+        for slot in (0, per_row + 1):
+            ends, _ = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
+            low, high = ends[0], ends[-1]
+            cv.metal(M1, low.x0, low.y - low.width / 2, low.x1, high.y + high.width / 2, "VSS")
+            if row:
+                cv.metal(M1, low.x0, low.y - pitch_y, low.x1, low.y, "VSS")
+    for index, (start, end, chain) in enumerate(units):
+        row, column = divmod(index, per_row)
+        slot = column + 1 if row % 2 == 0 else per_row - column
+        ends, _ = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
+        ends.sort(key=lambda term: term.y)
+        previous = placed[-1] if placed else None
+        if previous is None or previous["chain"] != chain or previous["end"] != start:
+            entry = "bottom"
+        elif previous["row"] == row:
+            entry = previous["exit"]
+        else:
+            entry = "bottom"
+        exit_side = "top" if entry == "bottom" else "bottom"
+        bars = {"bottom": ends[0], "top": ends[-1]}
+        for node, side in ((start, entry), (end, exit_side)):
+            bars[side].net = node
+            nodes.setdefault(node, []).append(bars[side])
+        if previous and previous["chain"] == chain and previous["end"] == start:
+            other = previous["bars"][previous["exit"]]
+            if previous["row"] == row:
+                mine = bars[entry]
+                cv.metal(M1, min(other.x0, mine.x0), mine.y - mine.width / 2, max(other.x1, mine.x1),
+                         mine.y + mine.width / 2, start)
+            else:
+                if previous["exit"] != "top":
+                    raise ValueError("the string needs an odd number of units a row")
+                mine = bars["bottom"]
+                cv.metal(M1, mine.x0, other.y, mine.x1, mine.y, start)
+        placed.append({"chain": chain, "end": end, "row": row, "exit": exit_side, "bars": bars})
+
+    # substrate ties under the first row, joined to the dummy columns
+    rail = tap(cv, "p", x - 0.2, x + (per_row + 2) * pitch_x - 0.7, y - 1.67, "VSS")
+    for slot in (0, per_row + 1):
+        left = x + slot * pitch_x + 0.02
+        cv.metal(M1, left, rail.y, left + width - 0.04, y - 0.13, "VSS")
+    return nodes, rail, (x - 0.2, y - 1.7, x + (per_row + 2) * pitch_x - 0.7, y + (STRING_ROWS - 1) * pitch_y + length + 0.61)
+
+
+def draw_gain(cv, x, y):
+    """Gain switches: NMOS row over a substrate tie, PMOS row in a well on VCM. y is the tie's lower edge."""
+    ties = {"p": tap(cv, "p", x, x + 20, y, "VSS")}
+    base = y + 1.2
+    rows = {}
+    left = x + 0.5
+    for name, tap_net, gate in (("g51n", "tap51", "g51_t"), ("g13n", "tap13", "g13_t")):
+        count = finger(name)[3]
+        rows[name] = row(cv, [name], left, base, [gate] * count, alternate(count, tap_net, "inn"), slots=[tap_net, "inn"])
+        left = rows[name].right + 1.0
+    nmos_top = max(r.top for r in rows.values())
+    pbase = nmos_top + 0.5 + 0.66
+    left = x + 0.5
+    for name, tap_net, gate in (("g51p", "tap51", "g51_b"), ("g13p", "tap13", "g13_b")):
+        count = finger(name)[3]
+        rows[name] = row(cv, [name], left, pbase, [gate] * count, alternate(count, tap_net, "inn"), slots=[tap_net, "inn"],
+                         bottom=[gate])
+        left = rows[name].right + 1.0
+    ptop = max(r.top_edge for r in (rows["g51p"], rows["g13p"]))
+    ties["n"] = tap(cv, "n", x, x + 20, ptop + 0.5, "VCM")
+    cv.box("NWell", x - 0.31, nmos_top + 0.5, x + 20.31, ptop + 0.5 + 0.44 + 0.31)
+
+    # join the inn buses of each row
+    for first, second in (("g51n", "g13n"), ("g51p", "g13p")):
+        a, b = rows[first].buses["inn"], rows[second].buses["inn"]
+        cv.metal(M2, a.x1 - 0.1, a.y - a.width / 2, b.x0 + 0.1, a.y + a.width / 2, "inn")
+    return rows, ties
+
+
+class Channel:
+    """Metal4 tracks along a channel, reached from terminals by Metal3 stubs."""
+
+    def __init__(self, cv, y, nets, pitch=0.6, width=0.3):
+        self.cv, self.width = cv, width
+        self.y = {net: snap(y + index * pitch) for index, net in enumerate(nets)}
+        self.spans = {}
+
+    def reach(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def stub(self, term, x, net=None):
+        """Metal3 from a terminal at x to its track; the terminal's own metal is stretched to x if short of it."""
+        net = net or term.net
+        if not term.x0 <= x <= term.x1:
+            self.cv.hwire(term.level, term.y, term.x1 if x > term.x1 else term.x0, x, term.width, net)
+        self.cv.land(term, x, M3, net)
+        self.cv.vwire(M3, x, term.y, self.y[net], self.width, net)
+        self.drop(x, net)
+
+    def drop(self, x, net):
+        """A via from a Metal3 line that crosses the channel at x."""
+        self.cv.stack(x, self.y[net], M3, M4, net)
+        self.reach(net, x)
+
+    def draw(self):
+        for net, (low, high) in self.spans.items():
+            self.cv.hwire(M4, self.y[net], low, high, self.width, net)
+
+
+def pcell_width(names):
+    kind, length, width, count = spec(*names)
+    return count * (length + 0.38) + 0.3
+
+
+def draw_chopper(cv, x, y):
+    """Select logic, chop drivers and switches in one row pair around a channel of control tracks.
+
+    NMOS tops are aligned under the channel and PMOS bottoms over it, so that every gate strap faces the
+    channel. y is the lower edge of the substrate tie under the row.
+    """
+    tracks = ["SEL_IN", "SEL_REF", "G13", "CHOP", "sel_in_b", "sel_in_t", "sel_ref_b", "sel_ref_t",
+              "sel_cm_t", "sel_cm_b", "chop_b", "chop_t", "reservoir_t", "VQ"]
+    tallest = max(finger(name)[2] for name in MOS if name.endswith("_n") or name in ("bal",))
+    top_n = snap(y + 0.44 + 1.2 + tallest)
+    jog = (top_n + 1.05, top_n + 1.65)
+    channel = Channel(cv, top_n + 2.35, tracks)
+    base_p = snap(max(channel.y.values()) + 0.15 + 0.5 + 0.66)
+    rows, wells = {}, {}
+
+    def nmos(key, names, left, gates, stripes, **options):
+        kind, length, width, count = spec(*names)
+        rows[key] = row(cv, names, left, top_n - width, gates, stripes, **options)
+        return rows[key]
+
+    def pmos(key, names, left, gates, stripes, **options):
+        rows[key] = row(cv, names, left, base_p, gates, stripes, bottom=[gates[0]], **options)
+        return rows[key]
+
+    # select and gain logic: (pmos, nmos, input, output)
+    logic = [("ii1p", "ii1n", "SEL_IN", "sel_in_b"), ("ii2p", "ii2n", "sel_in_b", "sel_in_t"),
+             ("ir1p", "ir1n", "SEL_REF", "sel_ref_b"), ("ir2p", "ir2n", "sel_ref_b", "sel_ref_t"),
+             ("nor1p", "nor1n", "SEL_IN", "nor_mid"), ("nor2p", "nor2n", "SEL_REF", "sel_cm_t"),
+             ("im1p", "im1n", "sel_cm_t", "sel_cm_b"), ("ig1p", "ig1n", "G13", "g13_b"),
+             ("ig2p", "ig2n", "g13_b", "g13_t"), ("ig3p", "ig3n", "g13_t", "g51_t"), ("ig4p", "ig4n", "g51_t", "g51_b")]
+    left = x + 1.0
+    columns = []
+    for pname, nname, gate, out in logic:
+        n_out = "sel_cm_t" if nname.startswith("nor") else out
+        p_stripes = ["nor_mid", "sel_cm_t"] if pname == "nor2p" else ["VQ", out]
+        p_slots = ["sel_cm_t", "nor_mid"] if pname == "nor2p" else p_stripes
+        nrow = nmos(nname, [nname], left, [gate], ["VSS", n_out], slots=["VSS", n_out])
+        prow = pmos(pname, [pname], left, [gate], p_stripes, slots=p_slots)
+        columns.append((nrow, prow, gate, out))
+        left += 2.0
+    logic_right = left - 2.0 + 0.81
+    wells["VQ"] = (x + 1.0 - 0.31, logic_right + 0.31)
+
+    # chop drivers: stacked pull-downs, and PMOS on the two reservoirs
+    # The stacks sit between the PMOS columns so that no two Metal3 stubs share an x in the channel.
+    left = logic_right + 3.0
+    pmos("drv1p", ["drv1p"], left, ["CHOP"], ["reservoir_b", "chop_b"])
+    pmos("fill_b", ["fill_b"], left + 2.6, ["chop_b"], ["reservoir_b", "CHOP"])
+    pmos("keep", ["keep"], left + 5.0, ["reservoir_t"], ["reservoir_b", "reservoir_t"], buses="above")
+    nmos("drv1", ["drv1n", "drv1m", "drv1o"], left + 4.5, ["CHOP"] * 3, ["chop_b", "stack_b1", "stack_b2", "VSS"])
+    nmos("drv2", ["drv2n", "drv2m", "drv2o"], left + 8.0, ["chop_b"] * 3, ["chop_t", "stack_t1", "stack_t2", "VSS"])
+    wells["reservoir_b"] = (left - 0.31, rows["keep"].right + 0.31)
+    left = rows["keep"].right + 0.31 + 1.8 + 0.31 + 0.2
+    pmos("drv2p", ["drv2p"], left, ["chop_b"], ["reservoir_t", "chop_t"])
+    pmos("fill_t", ["fill_t"], left + 2.6, ["chop_t"], ["reservoir_t", "chop_b"])
+    wells["reservoir_t"] = (left - 0.31, rows["fill_t"].right + 1.5)
+
+    # switches: (nmos, pmos, outer net, inner net, nmos gate, pmos gate)
+    left = wells["reservoir_t"][1] + 1.8 + 0.31 + 0.5
+    switches = [("sin_n", "sin_p", "VIN", "src", "sel_in_t", "sel_in_b"),
+                ("sref_n", "sref_p", "VREF", "src", "sel_ref_t", "sel_ref_b"),
+                ("scm_n", "scm_p", "VCM", "src", "sel_cm_t", "sel_cm_b"),
+                ("bal", None, "src", "src", "VQ", None),
+                ("chop_n", "chop_p", "src", "AMP_P", "chop_t", "chop_b"),
+                ("bias_n", "bias_p", "VCM", "AMP_P", "chop_b", "chop_t")]
+    switch_left = left - 0.31
+    for nname, pname, outer, inner, ngate, pgate in switches:
+        slot_list = [net if net in (outer, inner) else None for net in ("outer", "src", "AMP_P")]
+        slot_list[0] = outer if outer not in ("src", "AMP_P") else None
+        count = finger(nname)[3]
+        nmos(nname, [nname], left, [ngate] * count, alternate(count, outer, inner), slots=slot_list)
+        width = rows[nname].right - rows[nname].left
+        if pname:
+            count = finger(pname)[3]
+            pmos(pname, [pname], left, [pgate] * count, alternate(count, outer, inner), slots=slot_list)
+            width = max(width, rows[pname].right - rows[pname].left)
+        left += width + 1.5
+    wells["VCM"] = (switch_left, left - 1.5 + 0.31)
+    right = left
+
+    # substrate tie under the row, well ties over each well
+    ties = {"VSS": tap(cv, "p", x, right, y, "VSS")}
+    for net, (low, high) in wells.items():
+        members = [r for r in rows.values() if r.base == base_p and low <= r.left <= high]
+        top = max(r.top for r in members)
+        ties[net] = tap(cv, "n", low + 0.31, high - 0.31, top + 0.5, net)
+        cv.box("NWell", low, base_p - 1.0, high, top + 0.5 + 0.44 + 0.31)
+
+    # sources of the logic and drivers tied straight to their rails
+    for key, r in rows.items():
+        for strip, net in zip(r.strips, r.stripes):
+            if net == "VSS" and r.base < top_n - 0.1 - 0 and r.top_edge <= top_n + 0.01:
+                cv.metal(M1, strip - 0.08, ties["VSS"].y, strip + 0.08, r.base + 0.1, net)
+            elif net in ("VQ", "reservoir_b", "reservoir_t") and r.base == base_p and ties[net].x0 < strip < ties[net].x1:
+                cv.metal(M1, strip - 0.08, r.top_edge - 0.1, strip + 0.08, ties[net].y, net)
+    return rows, ties, channel, columns, (x, y, right, ties["VCM"].y + 0.6), jog, top_n, base_p
+
+
+def route_chopper(cv, chopper):
+    """Wires inside the chopper row. Returns the Metal3 ends left for the routes outside it."""
+    rows, ties, channel, columns, extent, jog, top_n, base_p = chopper
+    ends = {}
+    below = ties["VSS"].y - 1.5
+    above = ties["VCM"].y + 1.2
+
+    # logic: gate joins, output joins, inputs from the previous column or a track
+    previous = None
+    for index, (nrow, prow, gate, out) in enumerate(columns):
+        level = jog[index % 2]
+        centre = snap(sum(nrow.fingers[0]) / 2)
+        drain = nrow.strips[1]
+        cv.metal(M1, centre - 0.13, nrow.gates[gate].y, centre + 0.13, prow.gates[gate].y, gate)
+        if previous and previous[1] == gate:
+            cv.stack(previous[0], level, M3, M2, gate)
+            cv.hwire(M2, level, previous[0], centre, 0.2, gate)
+            cv.stack(centre, level, M2, M1, gate)
+        else:
+            start = centre - 0.55
+            cv.hwire(M1, channel.y[gate], start, centre, 0.26, gate)
+            cv.stack(start, channel.y[gate], M1, M4, gate)
+            channel.reach(gate, start)
+        if out == "nor_mid":
+            cv.land(nrow.buses["sel_cm_t"], drain, M3)
+            level = jog[(index + 1) % 2]
+            cv.vwire(M3, drain, nrow.buses["sel_cm_t"].y, level, 0.3, "sel_cm_t")
+            cv.stack(drain, level, M3, M2, "sel_cm_t")
+            target = nrow.strips[1] + 2.0
+            cv.hwire(M2, level, drain, target, 0.2, "sel_cm_t")
+            cv.stack(target, level, M2, M3, "sel_cm_t")
+            bridge = prow.buses["nor_mid"]
+            cv.hwire(M2, bridge.y, bridge.x1 - 0.1, drain + 2.0 - 0.51, bridge.width, "nor_mid")
+            previous = None
+            continue
+        low, high = nrow.buses[out], prow.buses[out]
+        cv.land(low, drain, M3)
+        cv.land(high, drain, M3)
+        bottom = below if out.startswith("g") else low.y
+        cv.vwire(M3, drain, bottom, high.y, 0.3, out)
+        if out.startswith("g"):
+            ends[out] = (drain, below)
+        if out in channel.y:
+            channel.drop(drain, out)
+        previous = (drain, out)
+
+    # VQ down from its tie to the channel, between the first two columns
+    supply = snap(columns[0][0].left + 1.25)
+    cv.land(ties["VQ"], supply, M3, "VQ")
+    cv.vwire(M3, supply, ties["VQ"].y, channel.y["VQ"], 0.3, "VQ")
+    channel.drop(supply, "VQ")
+
+    # chop drivers, each stub at its own x: (device, net, x from the device's left edge)
+    for key, net, offset in (("drv1", "chop_b", 0.15), ("drv1", "CHOP", 1.2), ("drv2", "chop_t", 0.15),
+                             ("drv2", "chop_b", 1.2), ("drv1p", "CHOP", 0.49), ("drv1p", "chop_b", 1.6),
+                             ("fill_b", "chop_b", 0.59), ("fill_b", "CHOP", 1.25), ("keep", "reservoir_t", 1.34),
+                             ("drv2p", "chop_b", 0.49), ("drv2p", "chop_t", 1.6), ("fill_t", "chop_t", 0.59),
+                             ("fill_t", "chop_b", 1.25)):
+        r = rows[key]
+        term = r.gates.get(net) or r.buses[net]
+        channel.stub(term, snap(r.left + offset))
+    keep, tie = rows["keep"], ties["reservoir_t"]
+    drop = snap(rows["fill_t"].right + 0.8)
+    cv.land(keep.buses["reservoir_t"], keep.strips[1], M3)
+    cv.vwire(M3, keep.strips[1], keep.buses["reservoir_t"].y, above, 0.3, "reservoir_t")
+    cv.hwire(M4, above, keep.strips[1], drop, 0.3, "reservoir_t")
+    cv.stack(keep.strips[1], above, M3, M4, "reservoir_t")
+    cv.stack(drop, above, M3, M4, "reservoir_t")
+    cv.vwire(M3, drop, channel.y["reservoir_t"], above, 0.3, "reservoir_t")
+    cv.land(tie, drop, M3)
+    channel.drop(drop, "reservoir_t")
+
+    # switches: gate stubs, and the joins of each net across the channel
+    for nname, pname in (("sin_n", "sin_p"), ("sref_n", "sref_p"), ("scm_n", "scm_p"), ("bal", None),
+                         ("chop_n", "chop_p"), ("bias_n", "bias_p")):
+        nrow = rows[nname]
+        for net, term in nrow.gates.items():
+            channel.stub(term, snap(nrow.left + 0.75))
+        if pname:
+            prow = rows[pname]
+            for net, term in prow.gates.items():
+                channel.stub(term, snap(prow.left + 1.6))
+            outer = nrow.stripes[0]
+            if outer in ("VIN", "VREF", "VCM"):
+                x = nrow.strips[0]
+                cv.land(nrow.buses[outer], x, M3)
+                cv.land(prow.buses[outer], x, M3)
+                top = ties["VCM"].y if outer == "VCM" else above
+                cv.vwire(M3, x, nrow.buses[outer].y, top, 0.3, outer)
+                if outer == "VCM":
+                    cv.land(ties["VCM"], x, M3)
+                else:
+                    ends[outer] = (x, above)
+
+    # src and AMP_P lines along each row, joined across the channel
+    for net, names in (("src", ["sin", "sref", "scm", "chop"]), ("AMP_P", ["chop", "bias"])):
+        for side in ("_n", "_p"):
+            terms = [rows[name + side].buses[net] for name in names]
+            cv.hwire(M2, terms[0].y, terms[0].x0 + 0.1, terms[-1].x1 - 0.1, terms[0].width, net)
+    src_low = rows["sin_n"].buses["src"]
+    bal = rows["bal"]
+    x = snap(bal.left + 2.5)
+    cv.hwire(M2, src_low.y, bal.buses["src"].x0, bal.buses["src"].x1, src_low.width, "src")
+    cv.land(src_low, x, M3)
+    cv.land(rows["sin_p"].buses["src"], x, M3)
+    cv.vwire(M3, x, src_low.y, rows["sin_p"].buses["src"].y, 0.3, "src")
+    x = snap((rows["chop_p"].right + rows["bias_p"].left) / 2)
+    low, high = rows["chop_n"].buses["AMP_P"], rows["chop_p"].buses["AMP_P"]
+    cv.land(low, x, M3)
+    cv.land(high, x, M3)
+    cv.vwire(M3, x, low.y, above, 0.3, "AMP_P")
+    ends["AMP_P"] = (x, above)
+    channel.draw()
+    return ends
+
+
+def main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("frontend")
+    cv = Canvas(layout, top)
+
+    print("frontend: feedback string")
+    nodes, rail, extent = draw_string(cv, 0, 0)
+    print(f"frontend: string extent {extent}")
+
+    print("frontend: gain switches")
+    gain, gain_ties = draw_gain(cv, 0, -40)
+
+    print("frontend: chopper")
+    chopper = draw_chopper(cv, 0, 20)
+    chopper_ends = route_chopper(cv, chopper)
+
+    shorts = cv.shorts()
+    for line in shorts:
+        print("frontend: short:", line)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    print(f"frontend: wrote {OUTPUT}")
+    if shorts:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

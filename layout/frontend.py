@@ -84,15 +84,15 @@ MOS = {
     "sb1": ("nmos", 9, 1, 1),
     "sc1": ("nmos", 9, 1, 1),
     "pb1": ("pmos", 11.6, 2, 2),
-    "db1": ("pmos", 200, 10, 10),
+    "db1": ("pmos", 200, 10, 8),
     "sb2": ("nmos", 4.5, 1, 1),
     "sc2": ("nmos", 4.5, 1, 1),
     "pb2": ("pmos", 0.9, 2, 1),
-    "db2": ("pmos", 200, 10, 10),
+    "db2": ("pmos", 200, 10, 8),
     "sbo": ("nmos", 4.5, 1, 1),
     "sco": ("nmos", 4.5, 1, 1),
     "pbo": ("pmos", 10, 1, 1),
-    "dbo": ("pmos", 50, 10, 5),
+    "dbo": ("pmos", 50, 10, 2),
 }
 
 # Feedback string of rppd units: unit W and L (um), then units from VCM to tap51, tap51 to mid2,
@@ -153,6 +153,34 @@ def row(cv, names, x, y, gates, stripes, **options):
     if len(gates) - dummies != count:
         raise ValueError(f"{names}: {len(gates) - dummies} fingers drawn, {count} in the table")
     return mos_row(cv, kind, x, y, length, width, gates, stripes, **options)
+
+
+def interleave(owners, drains, gate_nets, source, dummies=True):
+    """Gates and stripes for fingers that share a source, each drain stripe between two fingers of one device.
+
+    owners lists each finger's device, left to right; drains and gate_nets map a device to its nets. With
+    dummies, a shorted finger is added at each end on the net of the outer stripe.
+    """
+    first_run = next((index for index, owner in enumerate(owners) if owner != owners[0]), len(owners))
+    stripes = [source if first_run % 2 == 0 else drains[owners[0]]]
+    for index, owner in enumerate(owners):
+        stripes.append(drains[owner] if stripes[-1] == source else source)
+        if stripes[-1] != source and index + 1 < len(owners) and drains[owners[index + 1]] != stripes[-1]:
+            raise ValueError(f"finger {index + 1} of {owners} would share a drain stripe with another device")
+    gates = [gate_nets[owner] for owner in owners]
+    if dummies:
+        gates = ["*" + stripes[0]] + gates + ["*" + stripes[-1]]
+        stripes = [stripes[0]] + stripes + [stripes[-1]]
+    return gates, stripes
+
+
+def pair_order(count_a, count_b):
+    """Common-centroid order of two equal devices: pairs ABBA..., with single fingers at the ends when odd."""
+    if count_a != count_b:
+        raise ValueError(f"the pair needs equal finger counts, not {count_a} and {count_b}")
+    if count_a % 2:
+        return ["A"] + ["B", "B", "A", "A"] * (count_a // 2) + ["B"]
+    return ["A", "A", "B", "B"] * (count_a // 2)
 
 
 def string_chain():
@@ -354,12 +382,12 @@ def draw_chopper(cv, x, y):
                 ("sref_n", "sref_p", "VREF", "src", "sel_ref_t", "sel_ref_b"),
                 ("scm_n", "scm_p", "VCM", "src", "sel_cm_t", "sel_cm_b"),
                 ("bal", None, "src", "src", "VQ", None),
-                ("chop_n", "chop_p", "src", "AMP_P", "chop_t", "chop_b"),
-                ("bias_n", "bias_p", "VCM", "AMP_P", "chop_b", "chop_t")]
+                ("chop_n", "chop_p", "src", "amp_p", "chop_t", "chop_b"),
+                ("bias_n", "bias_p", "VCM", "amp_p", "chop_b", "chop_t")]
     switch_left = left - 0.31
     for nname, pname, outer, inner, ngate, pgate in switches:
-        slot_list = [net if net in (outer, inner) else None for net in ("outer", "src", "AMP_P")]
-        slot_list[0] = outer if outer not in ("src", "AMP_P") else None
+        slot_list = [net if net in (outer, inner) else None for net in ("outer", "src", "amp_p")]
+        slot_list[0] = outer if outer not in ("src", "amp_p") else None
         count = finger(nname)[3]
         nmos(nname, [nname], left, [ngate] * count, alternate(count, outer, inner), slots=slot_list)
         width = rows[nname].right - rows[nname].left
@@ -484,7 +512,7 @@ def route_chopper(cv, chopper):
                     ends[outer] = (x, above)
 
     # src and AMP_P lines along each row, joined across the channel
-    for net, names in (("src", ["sin", "sref", "scm", "chop"]), ("AMP_P", ["chop", "bias"])):
+    for net, names in (("src", ["sin", "sref", "scm", "chop"]), ("amp_p", ["chop", "bias"])):
         for side in ("_n", "_p"):
             terms = [rows[name + side].buses[net] for name in names]
             cv.hwire(M2, terms[0].y, terms[0].x0 + 0.1, terms[-1].x1 - 0.1, terms[0].width, net)
@@ -496,12 +524,263 @@ def route_chopper(cv, chopper):
     cv.land(rows["sin_p"].buses["src"], x, M3)
     cv.vwire(M3, x, src_low.y, rows["sin_p"].buses["src"].y, 0.3, "src")
     x = snap((rows["chop_p"].right + rows["bias_p"].left) / 2)
-    low, high = rows["chop_n"].buses["AMP_P"], rows["chop_p"].buses["AMP_P"]
+    low, high = rows["chop_n"].buses["amp_p"], rows["chop_p"].buses["amp_p"]
     cv.land(low, x, M3)
     cv.land(high, x, M3)
-    cv.vwire(M3, x, low.y, above, 0.3, "AMP_P")
-    ends["AMP_P"] = (x, above)
+    cv.vwire(M3, x, low.y, above, 0.3, "amp_p")
+    ends["amp_p"] = (x, above)
     channel.draw()
+    return ends
+
+
+def draw_amp(cv, cx, y):
+    """The folded-cascode amplifier in rows around a vertical axis at cx, NMOS below, PMOS above.
+
+    y is the lower edge of the bottom substrate tie. Returns the rows and the ties.
+    """
+    rows, ties = {}, {}
+
+    def place(key, names, left, base, gates, stripes, **options):
+        rows[key] = row(cv, names, snap(cx + left), snap(base), gates, stripes, **options)
+        return rows[key]
+
+    def width(names):
+        return pcell_width(names)
+
+    # tail, gate strap underneath
+    ties["VSS0"] = tap(cv, "p", cx - 44, cx + 44, y, "VSS")
+    base = y + 1.5
+    count = finger("tail")[3]
+    tail = place("tail", ["tail"], -width(["tail"]) / 2, base, ["nbias"] * count, alternate(count, "VSS", "tail"),
+                 slots=["VSS", "tail"], widths={"VSS": 1.0, "tail": 1.0}, bottom=["nbias"])
+
+    # input pair, common centroid with a dummy at each end
+    base = tail.top_edge + 1.7
+    order = pair_order(finger("m1")[3], finger("m2")[3])
+    gates, stripes = interleave(order, {"A": "fold1", "B": "fold2"}, {"A": "amp_p", "B": "inn"}, "tail")
+    pair = place("pair", ["m1", "m2"], -(len(gates) * 0.88 + 0.3) / 2, base, gates, stripes,
+                 slots=["tail", "fold1", "fold2"], bottom=["inn"])
+    ties["VSS1"] = tap(cv, "p", cx - 44, cx + 44, pair.top + 0.45, "VSS")
+
+    # mirror, output driver and the bias sinks
+    base = ties["VSS1"].y + 0.22 + 1.2
+    gates, stripes = interleave(["A", "A", "B", "B", "B", "B", "A", "A"], {"A": "nmir", "B": "stage1"},
+                                {"A": "nmir", "B": "nmir"}, "VSS", dummies=False)
+    mirror = place("mirror", ["mn1", "mn2"], -width(["mn1", "mn2"]) / 2, base, gates, stripes, slots=["VSS", "nmir", "stage1"])
+    count = finger("mo")[3]
+    place("mo", ["mo"], 12.0, base, ["stage1"] * count, alternate(count, "VSS", "OUT"), slots=["VSS", "OUT"])
+    for key, names, left, drain in (("sink1", ["sb1", "sc1"], -21.0, "pb1"), ("sink2", ["sb2", "sc2"], -25.5, "pb2"),
+                                    ("sinko", ["sbo", "sco"], 40.0, "pbo")):
+        place(key, names, left, base, ["nsink", "VCM"], ["VSS", key.replace("sink", "sk"), drain], bottom=["nsink"])
+    place("mbias", ["mbias"], 34.5, base, ["IBIAS"], ["VSS", "IBIAS"])
+    top_n = max(r.top for r in rows.values())
+
+    # folding devices, each in its own well on its source
+    base = top_n + 2.35
+    count = finger("mcg1")[3]
+    place("mcg1", ["mcg1"], -1.25 - width(["mcg1"]), base, ["tail"] * count, alternate(count, "fold1", "stage1"),
+          slots=["fold1", "stage1"], bottom=["tail"])
+    place("mcg2", ["mcg2"], 1.25, base, ["tail"] * count, alternate(count, "fold2", "nmir"), slots=["fold2", "nmir"],
+          bottom=["tail"])
+    for key, net in (("mcg1", "fold1"), ("mcg2", "fold2")):
+        r = rows[key]
+        ties[net] = tap(cv, "n", r.left, r.right, r.top_edge + 0.5, net)
+        cv.box("NWell", r.left - 0.31, base - 1.0, r.right + 0.31, ties[net].y + 0.22 + 0.31)
+    well_top = ties["fold1"].y + 0.22 + 0.31
+
+    # cascodes, output load and the bias diodes, in the supply well
+    base = well_top + 1.8 + 1.3
+    count = finger("mpc1")[3]
+    place("mpc1", ["mpc1"], -1.5 - width(["mpc1"]), base, ["pb2"] * count, alternate(count, "src1", "fold1"),
+          slots=["src1", "fold1"], bottom=["pb2"])
+    place("mpc2", ["mpc2"], 1.5, base, ["pb2"] * count, alternate(count, "src2", "fold2"), slots=["src2", "fold2"],
+          bottom=["pb2"])
+    count = finger("mpl")[3]
+    place("mpl", ["mpl"], 17.5, base, ["pbo"] * count, alternate(count, "VDD", "OUT"), slots=["VDD", "OUT"], bottom=["pbo"])
+    place("pbo", ["pbo"], 40.5, base, ["pbo"], ["VDD", "pbo"], bottom=["pbo"])
+    place("pb1", ["pb1"], -21.5, base, ["pb1"] * 2, ["VDD", "pb1", "VDD"], bottom=["pb1"])
+    place("pb2", ["pb2"], -25.2, base, ["pb2"], ["VDD", "pb2"], bottom=["pb2"], buses="above")
+    supply_bottom = base - 1.3
+    ties["VDD1"] = tap(cv, "n", cx - 47.5, cx + 47.5, max(r.top for r in rows.values() if abs(r.base - base) < 0.01) + 0.5, "VDD")
+
+    # current sources in two rows, common centroid across them
+    base = ties["VDD1"].y + 0.22 + 1.2
+    count = finger("mp1")[3]
+    for key, start in (("mpa", ["A", "A", "B", "B"]), ("mpb", ["B", "B", "A", "A"])):
+        order = start * (count // 2 // 2)
+        gates, stripes = interleave(order, {"A": "src1", "B": "src2"}, {"A": "pb1", "B": "pb1"}, "VDD", dummies=False)
+        half = [name for name in ("mp1", "mp2")]
+        kind, length, finger_width, _ = spec(*half)
+        rows[key] = mos_row(cv, kind, snap(cx - (len(gates) * (length + 0.38) + 0.3) / 2), snap(base), length,
+                            finger_width, gates, stripes, slots=["src1", "VDD", "src2"],
+                            bottom=["pb1"] if key == "mpa" else ())
+        base = rows[key].top_edge + 1.2
+    ties["VDD2"] = tap(cv, "n", cx - 47.5, cx + 47.5, rows["mpb"].top + 0.5, "VDD")
+
+    # gate capacitors of the bias diodes
+    base = ties["VDD2"].y + 0.22 + 1.2
+    for key, left in (("db1", -55.0), ("dbo", 32.0)):
+        count = finger(key)[3]
+        place(key, [key], left, base, [key.replace("d", "p", 1)] * count, ["VDD"] * (count + 1), bottom=[key.replace("d", "p", 1)])
+    ties["VDD3"] = tap(cv, "n", cx - 56, cx + 56, rows["db1"].top_edge + 0.5, "VDD")
+    base = ties["VDD3"].y + 0.22 + 1.2
+    count = finger("db2")[3]
+    place("db2", ["db2"], -width(["db2"]) / 2, base, ["pb2"] * count, ["VDD"] * (count + 1), bottom=["pb2"])
+    ties["VDD4"] = tap(cv, "n", cx - 56, cx + 56, rows["db2"].top_edge + 0.5, "VDD")
+    cv.box("NWell", cx - 56.31, supply_bottom, cx + 56.31, ties["VDD4"].y + 0.22 + 0.31)
+    return rows, ties
+
+
+def link(cv, x, first, second, net=None, stretch=False):
+    """Metal3 at x between two terminals, with vias onto each; with stretch, a terminal short of x is stretched."""
+    net = net or first.net or second.net
+    for term in (first, second):
+        if stretch and not term.x0 <= x <= term.x1:
+            cv.hwire(term.level, term.y, term.x1 if x > term.x1 else term.x0, x, term.width, net)
+        cv.land(term, x, M3, net)
+    cv.vwire(M3, x, first.y, second.y, 0.3, net)
+
+
+def tie_down(cv, x, term, tie, net):
+    """Metal3 from a bus down or up to a tie strip, vias at both ends."""
+    link(cv, x, term, tie, net)
+
+
+def route_amp(cv, cx, amp):
+    """Wires inside the amplifier. Returns the terminals left for the routes outside it."""
+    rows, ties = amp
+    r = rows
+    ends = {}
+
+    def at(offset):
+        return snap(cx + offset)
+
+    # tail: tail row to pair, pair to the folding gates
+    for offset in (-18, -6, 6, 18):
+        link(cv, at(offset), r["tail"].buses["tail"], r["pair"].buses["tail"])
+    link(cv, at(-10.8), r["pair"].buses["tail"], r["mcg1"].gates["tail"])
+    link(cv, at(10.8), r["pair"].buses["tail"], r["mcg2"].gates["tail"])
+
+    # fold nodes: pair drains, folding sources and well ties, cascode drains
+    for net, offsets, folding, cascode in (("fold1", (-14, -7), "mcg1", "mpc1"), ("fold2", (7, 14), "mcg2", "mpc2")):
+        for offset in offsets:
+            x = at(offset)
+            link(cv, x, r["pair"].buses[net], r[cascode].buses[net])
+            cv.land(r[folding].buses[net], x, M3)
+            cv.land(ties[net], x, M3)
+
+    # stage1 and nmir between the folding drains and the mirror; stage1 on to the output gate and rz
+    link(cv, at(-2.35), r["mirror"].buses["stage1"], r["mcg1"].buses["stage1"])
+    link(cv, at(2.35), r["mirror"].buses["nmir"], r["mcg2"].buses["nmir"])
+    cv.land(r["mirror"].gates["nmir"], at(2.35), M3)
+    jog = snap(r["mo"].gates["stage1"].y + 0.85)
+    rz_x = at(30.0)
+    ends["rz"] = (rz_x, r["mo"].base)
+    cv.stack(at(-2.35), jog, M3, M2, "stage1")
+    cv.hwire(M2, jog, at(-2.35), rz_x + 0.5, 0.2, "stage1")
+    cv.stack(at(16), jog, M2, M1, "stage1")
+    cv.metal(M1, at(16) - 0.13, r["mo"].gates["stage1"].y, at(16) + 0.13, jog, "stage1")
+    ends["stage1"] = (rz_x + 0.5, jog)
+
+    # output: driver drain to load drain
+    for offset in (20, 23):
+        link(cv, at(offset), r["mo"].buses["OUT"], r["mpl"].buses["OUT"])
+    ends["OUT"] = r["mpl"].buses["OUT"]
+
+    # bias diodes: sink drains, diodes, the gates they drive and their gate capacitors
+    link(cv, at(-17.3), r["sink1"].buses["pb1"], r["pb1"].buses["pb1"], stretch=True)
+    cv.vwire(M3, at(-17.3), r["pb1"].buses["pb1"].y, r["db1"].gates["pb1"].y, 0.3, "pb1")
+    for term in (r["pb1"].gates["pb1"], r["mpa"].gates["pb1"], r["mpb"].gates["pb1"], r["db1"].gates["pb1"]):
+        if not term.x0 <= at(-17.3) <= term.x1:
+            cv.hwire(M1, term.y, term.x1, at(-17.3), 0.3, "pb1")
+        cv.land(term, at(-17.3), M3, "pb1")
+    pb2 = at(-22.6)
+    link(cv, pb2, r["sink2"].buses["pb2"], r["pb2"].buses["pb2"], stretch=True)
+    cv.vwire(M3, pb2, r["pb2"].buses["pb2"].y, r["db2"].gates["pb2"].y, 0.3, "pb2")
+    bar = r["pb2"].gates["pb2"]
+    cv.hwire(M1, bar.y, bar.x1, pb2 + 0.19, 0.3, "pb2")
+    cv.land(bar, pb2, M3, "pb2")
+    cv.land(r["db2"].gates["pb2"], pb2, M3, "pb2")
+    under = snap(bar.y - 0.9)
+    cv.stack(pb2, under, M3, M2, "pb2")
+    cv.hwire(M2, under, pb2, at(8), 0.2, "pb2")
+    for offset in (-8, 8):
+        cascode = r["mpc1" if offset < 0 else "mpc2"].gates["pb2"]
+        cv.stack(at(offset), under, M2, M1, "pb2")
+        cv.metal(M1, at(offset) - 0.13, under, at(offset) + 0.13, cascode.y, "pb2")
+    pbo = at(42.9)
+    link(cv, pbo, r["sinko"].buses["pbo"], r["pbo"].buses["pbo"], stretch=True)
+    cv.vwire(M3, pbo, r["pbo"].buses["pbo"].y, r["dbo"].gates["pbo"].y, 0.3, "pbo")
+    bar = r["pbo"].gates["pbo"]
+    cv.hwire(M1, bar.y, r["mpl"].gates["pbo"].x1, pbo + 0.19, 0.3, "pbo")
+    cv.land(bar, pbo, M3, "pbo")
+    cv.land(r["dbo"].gates["pbo"], pbo, M3, "pbo")
+
+    # sink gates: nsink along the bottom straps, VCM on Metal4 over the row
+    straps = [r[key].gates["nsink"] for key in ("sink2", "sink1", "sinko")]
+    cv.hwire(M2, straps[0].y, straps[0].mid(), straps[-1].mid(), 0.2, "nsink")
+    for term in straps:
+        cv.land(term, term.mid(), M2)
+    ends["nsink"] = straps[-1]
+    vcm = []
+    for key, offset in (("sink2", -23.5), ("sink1", -19.0), ("sinko", 41.95)):
+        term = r[key].gates["VCM"]
+        cv.land(term, at(offset), M4, "VCM")
+        vcm.append((at(offset), term.y))
+    low = min(y for _, y in vcm)
+    cv.hwire(M4, low, vcm[0][0], vcm[-1][0], 0.3, "VCM")
+    for x, y in vcm:
+        cv.vwire(M4, x, low, y, 0.3, "VCM")
+    ends["VCM"] = (vcm[0][0], low)
+
+    # IBIAS diode
+    mbias = r["mbias"]
+    x = mbias.strips[1]
+    bar = mbias.gates["IBIAS"]
+    cv.hwire(M1, bar.y, bar.x1, x + 0.19, 0.3, "IBIAS")
+    link(cv, x, mbias.buses["IBIAS"], bar)
+    ends["IBIAS"] = (x, bar.y)
+    ends["nbias"] = r["tail"].gates["nbias"]
+
+    # ground: NMOS sources to the substrate ties
+    for offset in (-35, -25, 25, 35):
+        tie_down(cv, at(offset), r["tail"].buses["VSS"], ties["VSS0"], "VSS")
+    for key in ("mirror", "mo", "mbias"):
+        for strip, net in zip(r[key].strips, r[key].stripes):
+            if net == "VSS":
+                cv.metal(M1, strip - 0.08, ties["VSS1"].y, strip + 0.08, r[key].base + 0.1, "VSS")
+    for key in ("sink1", "sink2", "sinko"):
+        tie_down(cv, r[key].strips[0], r[key].buses["VSS"], ties["VSS1"], "VSS")
+    for offset in (-43.2, 43.2):
+        cv.land(ties["VSS0"], at(offset), M3, "VSS")
+        cv.land(ties["VSS1"], at(offset), M3, "VSS")
+        cv.vwire(M3, at(offset), ties["VSS0"].y, ties["VSS1"].y, 0.3, "VSS")
+
+    # supply: PMOS sources and gate capacitors to the well ties
+    for key, tie in (("mpl", "VDD1"), ("pbo", "VDD1"), ("pb1", "VDD1"), ("pb2", "VDD1"), ("db1", "VDD3"), ("dbo", "VDD3"),
+                     ("db2", "VDD4")):
+        for strip, net in zip(r[key].strips, r[key].stripes):
+            if net == "VDD":
+                cv.metal(M1, strip - 0.08, r[key].top_edge - 0.1, strip + 0.08, ties[tie].y, "VDD")
+    for offset in (-30, 30):
+        tie_down(cv, at(offset), r["mpa"].buses["VDD"], ties["VDD1"], "VDD")
+        tie_down(cv, at(offset), r["mpb"].buses["VDD"], ties["VDD2"], "VDD")
+    for offset in (-47.0, 47.0):
+        for tie in ("VDD1", "VDD2", "VDD3", "VDD4"):
+            cv.land(ties[tie], at(offset), M3, "VDD")
+        cv.vwire(M3, at(offset), ties["VDD1"].y, ties["VDD4"].y, 0.3, "VDD")
+
+    # current source drains to the cascode sources
+    for net, offsets, cascode in (("src1", (-12, -4.5), "mpc1"), ("src2", (4.5, 12), "mpc2")):
+        for offset in offsets:
+            link(cv, at(offset), r[cascode].buses[net], r["mpb"].buses[net])
+            cv.land(r["mpa"].buses[net], at(offset), M3)
+
+    # inputs out to the left on Metal2
+    for net, term in (("amp_p", r["pair"].gates["amp_p"]), ("inn", r["pair"].gates["inn"])):
+        cv.land(term, term.x0 + 0.2, M2, net)
+        cv.hwire(M2, term.y, term.x0 + 0.2, at(-46), 0.2, net)
+        ends[net] = (at(-46), term.y)
     return ends
 
 
@@ -522,6 +801,10 @@ def main():
     print("frontend: chopper")
     chopper = draw_chopper(cv, 0, 20)
     chopper_ends = route_chopper(cv, chopper)
+
+    print("frontend: amplifier")
+    amp = draw_amp(cv, 200, -40)
+    amp_ends = route_amp(cv, 200, amp)
 
     shorts = cv.shorts()
     for line in shorts:

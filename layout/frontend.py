@@ -8,7 +8,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from drawing import M1, M2, M3, M4, M5, TM1, Canvas, snap  # noqa: E402
-from parts import mim_array, mos_row, resistor, tap  # noqa: E402
+from parts import end_term, mim_cap, mos_row, resistor, tap  # noqa: E402
 
 OUTPUT = "build/layout/frontend.gds"
 
@@ -126,6 +126,19 @@ MIMS = {
 }
 
 
+# MIM bank, columns from the left, rows from the bottom (None leaves a place empty).
+BANK = [["cres_b1", "cres_t1", None], ["cres_b2", "cres_t2", "cvcm"], ["cc1", "cl1", "cl2"], ["cc2", "cbf", "cbf2"]]
+
+# Block origins (um).
+CHOPPER = (0, 0)
+GAIN = (92, 0)
+STRING_AT = (0, 46)
+AMP_AXIS = 178
+RRES_AT = (0.5, 64)
+BANK_AT = (0, 148)
+PIN_X = -3.0
+
+
 def finger(name):
     kind, width, length, count = MOS[name]
     each = width / count
@@ -212,15 +225,15 @@ def draw_string(cv, x, y):
     for row in range(STRING_ROWS):
         for slot in (0, per_row + 1):
             ends, _ = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
-            low, high = ends[0], ends[-1]
+            low, high = sorted((end_term(box) for box in ends), key=lambda term: term.y)
             cv.metal(M1, low.x0, low.y - low.width / 2, low.x1, high.y + high.width / 2, "VSS")
             if row:
                 cv.metal(M1, low.x0, low.y - pitch_y, low.x1, low.y, "VSS")
     for index, (start, end, chain) in enumerate(units):
         row, column = divmod(index, per_row)
         slot = column + 1 if row % 2 == 0 else per_row - column
-        ends, _ = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
-        ends.sort(key=lambda term: term.y)
+        boxes, _ = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
+        ends = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
         previous = placed[-1] if placed else None
         if previous is None or previous["chain"] != chain or previous["end"] != start:
             entry = "bottom"
@@ -574,6 +587,9 @@ def draw_amp(cv, cx, y):
         place(key, names, left, base, ["nsink", "VCM"], ["VSS", key.replace("sink", "sk"), drain], bottom=["nsink"])
     place("mbias", ["mbias"], 34.5, base, ["IBIAS"], ["VSS", "IBIAS"])
     top_n = max(r.top for r in rows.values())
+    kind, w, l, bends = RESISTORS["rz"]
+    boxes, _ = resistor(cv, kind, cx + 29.5, base + 1.05, w, l, bends)
+    ties["rz"] = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
 
     # folding devices, each in its own well on its source
     base = top_n + 2.35
@@ -674,17 +690,23 @@ def route_amp(cv, cx, amp):
     link(cv, at(2.35), r["mirror"].buses["nmir"], r["mcg2"].buses["nmir"])
     cv.land(r["mirror"].gates["nmir"], at(2.35), M3)
     jog = snap(r["mo"].gates["stage1"].y + 0.85)
-    rz_x = at(30.0)
-    ends["rz"] = (rz_x, r["mo"].base)
+    zero, top = ties["rz"]
+    rz_x = top.mid()
     cv.stack(at(-2.35), jog, M3, M2, "stage1")
-    cv.hwire(M2, jog, at(-2.35), rz_x + 0.5, 0.2, "stage1")
-    cv.stack(at(16), jog, M2, M1, "stage1")
-    cv.metal(M1, at(16) - 0.13, r["mo"].gates["stage1"].y, at(16) + 0.13, jog, "stage1")
-    ends["stage1"] = (rz_x + 0.5, jog)
+    cv.hwire(M2, jog, at(-2.35), rz_x, 0.2, "stage1")
+    for x, low in ((at(16), r["mo"].gates["stage1"].y), (rz_x, top.y)):
+        cv.stack(x, jog, M2, M1, "stage1")
+        cv.metal(M1, x - 0.13, low, x + 0.13, jog, "stage1")
+    ends["stage1"] = (rz_x, jog)
+    cv.land(zero, rz_x, M3, "zero")
+    cv.vwire(M3, rz_x, zero.y, r["mpa"].base - 3.0, 0.3, "zero")
+    cv.stack(rz_x, r["mpa"].base - 3.0, M3, M4, "zero")
+    ends["zero"] = (rz_x, r["mpa"].base - 3.0)
 
     # output: driver drain to load drain
     for offset in (20, 23):
         link(cv, at(offset), r["mo"].buses["OUT"], r["mpl"].buses["OUT"])
+        cv.stack(at(offset), r["mpl"].buses["OUT"].y, M3, M4, "OUT")
     ends["OUT"] = r["mpl"].buses["OUT"]
 
     # bias diodes: sink drains, diodes, the gates they drive and their gate capacitors
@@ -784,6 +806,271 @@ def route_amp(cv, cx, amp):
     return ends
 
 
+def cap_extent(name):
+    return 2 * snap(MIMS[name][0] / 2) + 3.2
+
+
+def draw_bank(cv, x, y):
+    """The MIM bank. Returns each cap's centre and the places of its bottom-plate vias."""
+    widths = [max(cap_extent(name) for name in column if name) for column in BANK]
+    heights = [max(cap_extent(column[row]) for column in BANK if column[row]) for row in range(3)]
+    caps = {}
+    left = x
+    for column, names in enumerate(BANK):
+        bottom = y
+        for row, name in enumerate(names):
+            if name:
+                side, top_net, bottom_net = MIMS[name]
+                size = cap_extent(name)
+                cx, cy, extent = mim_cap(cv, left + (widths[column] - size) / 2, bottom + (heights[row] - size) / 2,
+                                         side, top_net, bottom_net)
+                caps[name] = {"x": cx, "y": cy, "extent": extent, "row": row, "column": column}
+            bottom += heights[row] + 2.0
+        left += widths[column] + 2.0
+    return caps, (x, y, left - 2.0, y + sum(heights) + 4.0)
+
+
+def route_top(cv, blocks):
+    """Routes between the blocks, the bank and the pins."""
+    chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank = blocks
+    rows, ties, channel = chopper[:3]
+    amp_rows, amp_ties = amp
+    cx = AMP_AXIS
+
+    def riser(x, y0, y1, net, low=M3, high=M4):
+        cv.vwire(M3, x, y0, y1, 0.3, net)
+
+    # ground: one Metal1 rail under the chopper, the gain switches and the amplifier, a Metal3 spine on the left
+    spine = -1.5
+    cv.hwire(M1, ties["VSS"].y, ties["VSS"].x1, gain_ties["p"].x0, 0.44, "VSS")
+    cv.hwire(M1, ties["VSS"].y, gain_ties["p"].x1, amp_ties["VSS0"].x0, 0.44, "VSS")
+    for term in (ties["VSS"], rail):
+        cv.hwire(M1, term.y, spine - 0.2, term.x0, 0.44, "VSS")
+        cv.stack(spine, term.y, M1, M3, "VSS")
+    top_vss = max(cap["y"] for cap in caps.values()) + 1.3
+    cv.vwire(M3, spine, ties["VSS"].y, top_vss, 0.3, "VSS")
+
+    # pins on the left edge
+    for net in ("SEL_IN", "SEL_REF", "G13", "CHOP", "VQ"):
+        low, high = channel.spans[net]
+        cv.hwire(M4, channel.y[net], PIN_X, low, 0.3, net)
+        cv.label(M4, PIN_X + 0.2, channel.y[net], net)
+    for net, y in (("VIN", 39.0), ("VREF", 39.6)):
+        x, top = chopper_ends[net]
+        cv.vwire(M3, x, top, y, 0.3, net)
+        cv.stack(x, y, M3, M4, net)
+        cv.hwire(M4, y, PIN_X, x, 0.3, net)
+        cv.label(M4, PIN_X + 0.2, y, net)
+
+    # common mode: string, chopper tie, gain well tie, amplifier sinks, cvcm
+    vcm_y = 41.0
+    start = string_nodes["VCM"][0]
+    x = snap(start.mid())
+    cv.stack(x, start.y, M1, M4, "VCM")
+    cv.vwire(M4, x, vcm_y, start.y, 0.3, "VCM")
+    amp_vcm = amp_ends["VCM"]
+    cv.hwire(M4, vcm_y, PIN_X, amp_vcm[0], 0.3, "VCM")
+    cv.vwire(M4, amp_vcm[0], amp_vcm[1], vcm_y, 0.3, "VCM")
+    cv.label(M4, PIN_X + 0.2, vcm_y, "VCM")
+    for term, x in ((ties["VCM"], 60.0), (gain_ties["n"], snap(gain_ties["n"].x1 - 1.0))):
+        cv.land(term, x, M3, "VCM")
+        cv.vwire(M3, x, term.y, vcm_y, 0.3, "VCM")
+        cv.stack(x, vcm_y, M3, M4, "VCM")
+
+    # chopper output to the pair
+    x, top = chopper_ends["amp_p"]
+    pair_x, pair_y = amp_ends["amp_p"]
+    turn = snap(pair_x + 0.5)
+    cv.vwire(M3, x, top, 38.0, 0.3, "amp_p")
+    cv.stack(x, 38.0, M3, M4, "amp_p")
+    cv.hwire(M4, 38.0, x, turn, 0.3, "amp_p")
+    cv.stack(turn, 38.0, M3, M4, "amp_p")
+    cv.vwire(M3, turn, pair_y, 38.0, 0.3, "amp_p")
+    cv.hwire(M2, pair_y, pair_x, turn, 0.2, "amp_p")
+    cv.stack(turn, pair_y, M2, M3, "amp_p")
+
+    # gain switches: inn to the pair, taps from the string, gates from the logic
+    low, high = gain["g51n"].buses["inn"], gain["g51p"].buses["inn"]
+    link(cv, snap(low.x0 + 8.5), low, high, "inn")
+    inn_x, inn_y = amp_ends["inn"]
+    east = gain["g13n"].buses["inn"]
+    turn = snap(inn_x - 0.5)
+    cv.hwire(M2, east.y, east.x1 - 0.1, turn, east.width, "inn")
+    cv.stack(turn, east.y, M2, M3, "inn")
+    cv.vwire(M3, turn, east.y, inn_y, 0.3, "inn")
+    cv.stack(turn, inn_y, M2, M3, "inn")
+    cv.hwire(M2, inn_y, turn, inn_x, 0.2, "inn")
+
+    tap51 = string_nodes["tap51"][0]
+    x51 = snap(gain["g51n"].buses["tap51"].x0 + 6.5)
+    cv.stack(tap51.x1 + 0.3, tap51.y, M1, M4, "tap51")
+    cv.hwire(M1, tap51.y, tap51.x1 - 0.1, tap51.x1 + 0.3, tap51.width, "tap51")
+    cv.vwire(M4, tap51.x1 + 0.3, 43.0, tap51.y, 0.3, "tap51")
+    cv.hwire(M4, 43.0, tap51.x1 + 0.3, x51, 0.3, "tap51")
+    cv.stack(x51, 43.0, M3, M4, "tap51")
+    cv.vwire(M3, x51, gain["g51n"].buses["tap51"].y, 43.0, 0.3, "tap51")
+    for key in ("g51n", "g51p"):
+        cv.land(gain[key].buses["tap51"], x51, M3)
+
+    row0 = [term for term in string_nodes["tap13"] if term.y < STRING_AT[1]][0]
+    row2 = [term for term in string_nodes["tap13"] if term.y > STRING_AT[1] + 5][0]
+    x13 = snap(gain["g13n"].right + 0.9)
+    cv.stack(row0.mid(), row0.y, M1, M4, "tap13")
+    cv.stack(row2.mid(), row2.y, M1, M4, "tap13")
+    cv.vwire(M4, row2.mid(), row0.y, row2.y, 0.3, "tap13")
+    cv.hwire(M4, row0.y, row0.mid(), x13, 0.3, "tap13")
+    cv.stack(x13, row0.y, M3, M4, "tap13")
+    cv.vwire(M3, x13, gain["g13n"].buses["tap13"].y, row0.y, 0.3, "tap13")
+    for key in ("g13n", "g13p"):
+        term = gain[key].buses["tap13"]
+        cv.hwire(M2, term.y, term.x1 - 0.1, x13, term.width, "tap13")
+        cv.stack(x13, term.y, M2, M3, "tap13")
+
+    row0 = [term for term in string_nodes["mid2"] if term.y < STRING_AT[1] + 5][0]
+    row2 = [term for term in string_nodes["mid2"] if term.y > STRING_AT[1] + 5][0]
+    cv.stack(row0.mid(), row0.y, M1, M4, "mid2")
+    cv.stack(row2.mid(), row2.y, M1, M4, "mid2")
+    cv.vwire(M4, row0.mid(), row0.y, row2.y, 0.3, "mid2")
+    cv.hwire(M4, row2.y, row0.mid(), row2.mid(), 0.3, "mid2")
+
+    for index, (net, device) in enumerate((("g13_b", "g13p"), ("g13_t", "g13n"), ("g51_t", "g51n"), ("g51_b", "g51p"))):
+        x, y = chopper_ends[net]
+        level = snap(y - index * 0.6)
+        bar = gain[device].gates[net]
+        target = snap(bar.x0 + (0.4 if device.startswith("g51") else 0.4) + (0.9 if device.endswith("p") else 0.0))
+        cv.vwire(M3, x, y, level, 0.3, net)
+        cv.stack(x, level, M3, M4, net)
+        cv.hwire(M4, level, x, target, 0.3, net)
+        cv.stack(target, level, M3, M4, net)
+        cv.vwire(M3, target, level, bar.y, 0.3, net)
+        cv.land(bar, target, M3)
+
+    # output: string end, driver and load drains, to the bank
+    end = string_nodes["OUT"][0]
+    out_y = amp_ends["OUT"].y
+    out_x = snap(cx + 36)
+    cv.stack(end.mid(), end.y, M1, M4, "OUT")
+    cv.vwire(M4, end.mid(), end.y, out_y, 0.3, "OUT")
+    cv.hwire(M4, out_y, end.mid(), out_x, 0.3, "OUT")
+    bank_bottom = bank[1]
+
+    def jog(name, x):
+        """Metal4 from a cap's centre to x, and Metal3 down from there; returns the start of the Metal3."""
+        cap = caps[name]
+        net = MIMS[name][1]
+        if x != cap["x"]:
+            cv.hwire(M4, cap["y"], cap["x"], x, 0.3, net)
+        cv.stack(x, cap["y"], M3, M4, net)
+        return x, cap["y"]
+
+    def pair(first, second):
+        net = MIMS[first][1]
+        cv.hwire(M4, caps[first]["y"], caps[first]["x"], caps[second]["x"], 0.3, net)
+
+    # reservoirs: caps, rres and the well ties of the chop drivers
+    pair("cres_b1", "cres_b2")
+    x, y = jog("cres_b1", caps["cres_b1"]["x"])
+    cv.vwire(M3, x, ties["reservoir_b"].y, y, 0.3, "reservoir_b")
+    cv.land(ties["reservoir_b"], x, M3, "reservoir_b")
+    vq_end, res_end = sorted((end_term(box) for box in rres), key=lambda term: term.x0)
+    cv.stack(res_end.mid(), res_end.y, M1, M4, "reservoir_b")
+    cv.hwire(M4, res_end.y, res_end.mid(), x, 0.3, "reservoir_b")
+    cv.stack(x, res_end.y, M3, M4, "reservoir_b")
+    pair("cres_t1", "cres_t2")
+    x, y = jog("cres_t1", snap(caps["cres_t1"]["x"] - 3))
+    low = 36.5
+    east = snap(ties["reservoir_t"].x0 + 2.4)
+    cv.vwire(M3, x, low, y, 0.3, "reservoir_t")
+    cv.stack(x, low, M3, M4, "reservoir_t")
+    cv.hwire(M4, low, x, east, 0.3, "reservoir_t")
+    cv.stack(east, low, M3, M4, "reservoir_t")
+    cv.vwire(M3, east, ties["reservoir_t"].y, low, 0.3, "reservoir_t")
+    cv.land(ties["reservoir_t"], east, M3, "reservoir_t")
+
+    # VQ to rres
+    x = snap(ties["VQ"].x0 + 3.25)
+    cv.hwire(M1, vq_end.y, vq_end.mid(), x, vq_end.width, "VQ")
+    cv.stack(x, vq_end.y, M1, M3, "VQ")
+    cv.vwire(M3, x, ties["VQ"].y, vq_end.y, 0.3, "VQ")
+    cv.land(ties["VQ"], x, M3, "VQ")
+
+    # cvcm down to the common-mode line
+    x, y = jog("cvcm", snap(caps["cvcm"]["x"] - 6))
+    cv.vwire(M3, x, vcm_y, y, 0.3, "VCM")
+    cv.stack(x, vcm_y, M3, M4, "VCM")
+
+    # zero: rz to the Miller caps' top plates
+    pair("cc1", "cc2")
+    x, y = amp_ends["zero"]
+    cv.vwire(M4, x, y, bank_bottom - 1.0, 0.3, "zero")
+    cv.stack(x, bank_bottom - 1.0, M3, M4, "zero")
+    cv.vwire(M3, x, bank_bottom - 1.0, caps["cc1"]["y"], 0.3, "zero")
+    cv.stack(x, caps["cc1"]["y"], M3, M4, "zero")
+
+    # output: Miller caps' bottom plates, load caps' top plates
+    line = snap(caps["cc1"]["y"] - 1.3)
+    cv.hwire(M4, line, caps["cc1"]["x"] - 6, caps["cc2"]["x"] + 6, 0.3, "OUT")
+    for name in ("cc1", "cc2"):
+        for side in (-6, 6):
+            cv.stack(caps[name]["x"] + side, line, M4, M5, "OUT", pads=False)
+    cv.vwire(M4, out_x, out_y, bank_bottom - 1.0, 0.3, "OUT")
+    cv.stack(out_x, bank_bottom - 1.0, M3, M4, "OUT")
+    cv.vwire(M3, out_x, bank_bottom - 1.0, line, 0.3, "OUT")
+    cv.stack(out_x, line, M3, M4, "OUT")
+    x = snap(caps["cl1"]["x"] - 3)
+    for name in ("cl1", "cl2"):
+        jog(name, x)
+    cv.vwire(M3, x, line, caps["cl2"]["y"], 0.3, "OUT")
+    cv.stack(x, line, M3, M4, "OUT")
+    cv.label(M4, out_x, 100.0, "OUT")
+
+    # bias: rbf and rbf2 at the bottom right, IBIAS, nbias and nsink up the right edge
+    right = bank[2]
+    lanes = {"IBIAS": snap(right + 1.0), "nbias": snap(right + 1.8), "nsink": snap(right + 2.6)}
+    for name, far in (("rbf", "nbias"), ("rbf2", "nsink")):
+        for box, net in zip(sorted(rbf[name], key=lambda box: box[1]), ("IBIAS", far)):
+            y = snap((box[1] + box[3]) / 2)
+            cv.hwire(M1, y, (box[0] + box[2]) / 2, lanes[net], box[3] - box[1], net)
+            cv.stack(lanes[net], y, M1, M3, net)
+    bottom_y = min(snap((box[1] + box[3]) / 2) for box in rbf["rbf2"])
+    x, y = amp_ends["IBIAS"]
+    cv.stack(x, y, M3, M4, "IBIAS")
+    cv.hwire(M4, y, x, lanes["IBIAS"], 0.3, "IBIAS")
+    cv.stack(lanes["IBIAS"], y, M3, M4, "IBIAS")
+    cv.vwire(M3, lanes["IBIAS"], bottom_y, y, 0.3, "IBIAS")
+    cv.label(M3, lanes["IBIAS"], 10.0, "IBIAS")
+    bar = amp_ends["nbias"]
+    cv.land(bar, bar.x1 - 0.2, M2, "nbias")
+    cv.hwire(M2, bar.y, bar.x1 - 0.2, lanes["nbias"], 0.2, "nbias")
+    cv.stack(lanes["nbias"], bar.y, M2, M3, "nbias")
+    x, y = jog("cbf", lanes["nbias"])
+    low = min(snap((box[1] + box[3]) / 2) for box in rbf["rbf"] if box[1] > bottom_y + 3)
+    cv.vwire(M3, x, min(low, bar.y), y, 0.3, "nbias")
+    strap = amp_ends["nsink"]
+    cv.hwire(M2, strap.y, strap.mid(), lanes["nsink"], 0.2, "nsink")
+    cv.stack(lanes["nsink"], strap.y, M2, M3, "nsink")
+    x, y = jog("cbf2", lanes["nsink"])
+    low = max(snap((box[1] + box[3]) / 2) for box in rbf["rbf2"])
+    cv.vwire(M3, x, low, y, 0.3, "nsink")
+
+    # bottom plates on ground: one Metal4 line a row of caps, tied to the spine
+    for row in range(3):
+        members = [name for name, cap in caps.items() if cap["row"] == row and MIMS[name][2] == "VSS"]
+        if not members:
+            continue
+        y = snap(caps[members[0]]["y"] + 1.3)
+        far = max(caps[name]["x"] for name in members) + 6
+        cv.hwire(M4, y, spine, far, 0.3, "VSS")
+        cv.stack(spine, y, M3, M4, "VSS")
+        for name in members:
+            for side in (-6, 6):
+                cv.stack(caps[name]["x"] + side, y, M4, M5, "VSS", pads=False)
+
+    # supply and ground labels
+    cv.label(M3, snap(cx - 47.0), 100.0, "VDD")
+    cv.label(M3, spine, 100.0, "VSS")
+
+
 def main():
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -791,20 +1078,33 @@ def main():
     top = layout.create_cell("frontend")
     cv = Canvas(layout, top)
 
-    print("frontend: feedback string")
-    nodes, rail, extent = draw_string(cv, 0, 0)
-    print(f"frontend: string extent {extent}")
-
-    print("frontend: gain switches")
-    gain, gain_ties = draw_gain(cv, 0, -40)
-
     print("frontend: chopper")
-    chopper = draw_chopper(cv, 0, 20)
+    chopper = draw_chopper(cv, *CHOPPER)
     chopper_ends = route_chopper(cv, chopper)
 
+    print("frontend: gain switches")
+    gain, gain_ties = draw_gain(cv, *GAIN)
+
+    print("frontend: feedback string")
+    string_nodes, rail, _ = draw_string(cv, *STRING_AT)
+
     print("frontend: amplifier")
-    amp = draw_amp(cv, 200, -40)
-    amp_ends = route_amp(cv, 200, amp)
+    amp = draw_amp(cv, AMP_AXIS, 0)
+    amp_ends = route_amp(cv, AMP_AXIS, amp)
+
+    print("frontend: resistors")
+    kind, w, l, bends = RESISTORS["rres"]
+    rres = resistor(cv, kind, *RRES_AT, w, l, bends)[0]
+    rbf = {}
+    for index, name in enumerate(("rbf", "rbf2")):
+        kind, w, l, bends = RESISTORS[name]
+        rbf[name] = resistor(cv, kind, 250 - 1.66, -8.0 - index * 8.0, w, l, bends, rotation=90)[0]
+
+    print("frontend: MIM bank")
+    caps, bank = draw_bank(cv, *BANK_AT)
+
+    print("frontend: routes")
+    route_top(cv, (chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank))
 
     shorts = cv.shorts()
     for line in shorts:

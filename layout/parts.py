@@ -1,6 +1,6 @@
 # Device rows, taps, resistors and MIM arrays from IHP's PCells
 
-from drawing import M1, M2, Term, snap, um
+from drawing import M1, M2, M4, M5, Term, snap, um
 
 STRAP_GAP = 0.36
 STRAP = 0.30
@@ -153,30 +153,38 @@ def tap(cv, kind, x0, x1, y, net):
 
 
 def resistor(cv, kind, x, y, w, l, bends=0, rotation=0):
-    """An rppd or rhigh PCell; returns its two Metal1 ends as terminals, in the PCell's order."""
+    """An rppd or rhigh PCell; returns the boxes of its two Metal1 ends, in the PCell's order, and its extent."""
     shapes = cv.pcell(kind, {"w": um(w), "l": um(l), "b": str(bends)}, x, y, rotation)
-    ends = []
-    for box in shapes["Metal1"]:
-        if rotation % 180 == 0:
-            ends.append(Term(M1, box[0], box[2], snap((box[1] + box[3]) / 2), box[3] - box[1], None))
-        else:
-            ends.append(Term(M1, box[1], box[3], snap((box[0] + box[2]) / 2), box[2] - box[0], None))
-            ends[-1].vertical = True
     boxes = [box for found in shapes.values() for box in found]
     extent = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-    return ends, extent
+    return shapes["Metal1"], extent
 
 
-def mim_array(cv, x, y, unit, columns, rows, gap, top_net, bottom_net):
-    """columns x rows cmim units of side unit, one Metal5 bottom plate and one TopMetal1 top plate.
+def end_term(box, net=None):
+    """A resistor end as a horizontal terminal."""
+    return Term(M1, box[0], box[2], snap((box[1] + box[3]) / 2), snap(box[3] - box[1]), net)
 
-    Returns the MIM extent (x0, y0, x1, y1); the plates reach 0.6 um (Metal5) and 0.04 um (TopMetal1) beyond it.
+
+def mim_cap(cv, x, y, side, top_net, bottom_net, gap=3.2):
+    """One cap_cmim of the given side drawn as 2 x 2 units of half the side, lower left MIM corner at (x, y).
+
+    The units share one Metal5 bottom plate and one TopMetal1 top plate. The bottom plate has a hole at
+    the centre holding a Metal5 island under a TopVia1, so the top plate is reached from Metal4 at the
+    centre. Returns the centre and the extent of the MIM.
     """
-    for column in range(columns):
-        for row in range(rows):
+    unit = snap(side / 2)
+    for column in range(2):
+        for row in range(2):
             cv.pcell("cmim", {"w": um(unit), "l": um(unit)}, x + column * (unit + gap), y + row * (unit + gap))
-    x1 = x + columns * unit + (columns - 1) * gap
-    y1 = y + rows * unit + (rows - 1) * gap
-    cv.box("Metal5", x - 0.6, y - 0.6, x1 + 0.6, y1 + 0.6, bottom_net)
-    cv.box("TopMetal1", x - 0.04, y - 0.04, x1 + 0.04, y1 + 0.04, top_net)
-    return snap(x), snap(y), snap(x1), snap(y1)
+    extent = snap(2 * unit + gap)
+    cx, cy = snap(x + extent / 2), snap(y + extent / 2)
+    hole = 1.0
+    for x0, y0, x1, y1 in ((x - 0.6, y - 0.6, cx - hole, y + extent + 0.6), (cx + hole, y - 0.6, x + extent + 0.6, y + extent + 0.6),
+                           (cx - hole, y - 0.6, cx + hole, cy - hole), (cx - hole, cy + hole, cx + hole, y + extent + 0.6)):
+        cv.box("Metal5", x0, y0, x1, y1, bottom_net)
+    cv.box("Metal5", cx - 0.4, cy - 0.4, cx + 0.4, cy + 0.4, top_net)
+    cv.box("TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+    cv.box("TopMetal1", x - 0.04, y - 0.04, x + extent + 0.04, y + extent + 0.04, top_net)
+    cv.stack(cx, cy, M4, M5, top_net, pads=False)
+    cv.metal(4, cx - 0.19, cy - 0.19, cx + 0.19, cy + 0.19, top_net)
+    return cx, cy, (snap(x), snap(y), snap(x + extent), snap(y + extent))

@@ -7,12 +7,13 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import M1, M2, M3, M4, M5, TM1, Canvas, snap  # noqa: E402
+from drawing import M1, M2, M3, M4, M5, Canvas, snap  # noqa: E402
 from parts import end_term, mim_cap, mos_row, resistor, tap  # noqa: E402
 
 OUTPUT = "build/layout/frontend.gds"
 
-# Sizes as in ip/frontend.sp, ip/chopper.sp and ip/fe_amp.sp: kind, W (um), L (um), fingers drawn.
+# Sizes as in ip/frontend.sp, ip/chopper.sp and ip/fe_amp.sp: kind, W and L (um), and the fingers drawn.
+# LVS compares W and L only, so the gate capacitors db1, db2 and dbo have fewer, wider fingers than their ng.
 MOS = {
     # source select and chop switches
     "sin_n": ("nmos", 40, 0.13, 4),
@@ -264,12 +265,11 @@ def draw_string(cv, x, y):
     for slot in (0, per_row + 1):
         left = x + slot * pitch_x + 0.02
         cv.metal(M1, left, rail.y, left + width - 0.04, y - 0.13, "VSS")
-    return nodes, rail, (x - 0.2, y - 1.7, x + (per_row + 2) * pitch_x - 0.7, y + (STRING_ROWS - 1) * pitch_y + length + 0.61)
+    return nodes, rail
 
 
 def draw_gain(cv, x, y):
     """Gain switches: NMOS row over a substrate tie, PMOS row in a well on VCM. y is the tie's lower edge."""
-    ties = {"p": tap(cv, "p", x, x + 20, y, "VSS")}
     base = y + 1.2
     rows = {}
     left = x + 0.5
@@ -286,8 +286,9 @@ def draw_gain(cv, x, y):
                          bottom=[gate])
         left = rows[name].right + 1.0
     ptop = max(r.top_edge for r in (rows["g51p"], rows["g13p"]))
-    ties["n"] = tap(cv, "n", x, x + 20, ptop + 0.5, "VCM")
-    cv.box("NWell", x - 0.31, nmos_top + 0.5, x + 20.31, ptop + 0.5 + 0.44 + 0.31)
+    right = max(r.right for r in rows.values()) + 3.0
+    ties = {"p": tap(cv, "p", x, right, y, "VSS"), "n": tap(cv, "n", x, right, ptop + 0.5, "VCM")}
+    cv.box("NWell", x - 0.31, nmos_top + 0.5, right + 0.31, ptop + 0.5 + 0.44 + 0.31)
 
     # join the inn buses of each row
     for first, second in (("g51n", "g13n"), ("g51p", "g13p")):
@@ -328,7 +329,7 @@ class Channel:
 
 
 def pcell_width(names):
-    kind, length, width, count = spec(*names)
+    _, length, _, count = spec(*names)
     return count * (length + 0.38) + 0.3
 
 
@@ -340,7 +341,7 @@ def draw_chopper(cv, x, y):
     """
     tracks = ["SEL_IN", "SEL_REF", "G13", "CHOP", "sel_in_b", "sel_in_t", "sel_ref_b", "sel_ref_t",
               "sel_cm_t", "sel_cm_b", "chop_b", "chop_t", "reservoir_t", "VQ"]
-    tallest = max(finger(name)[2] for name in MOS if name.endswith("_n") or name in ("bal",))
+    tallest = max(finger(name)[2] for name in ("sin_n", "sref_n", "scm_n", "bal", "chop_n", "bias_n", "drv1n", "drv2n"))
     top_n = snap(y + 0.44 + 1.2 + tallest)
     jog = (top_n + 1.05, top_n + 1.65)
     channel = Channel(cv, top_n + 2.35, tracks)
@@ -348,8 +349,7 @@ def draw_chopper(cv, x, y):
     rows, wells = {}, {}
 
     def nmos(key, names, left, gates, stripes, **options):
-        kind, length, width, count = spec(*names)
-        rows[key] = row(cv, names, left, top_n - width, gates, stripes, **options)
+        rows[key] = row(cv, names, left, top_n - spec(*names)[2], gates, stripes, **options)
         return rows[key]
 
     def pmos(key, names, left, gates, stripes, **options):
@@ -399,8 +399,8 @@ def draw_chopper(cv, x, y):
                 ("bias_n", "bias_p", "VCM", "amp_p", "chop_b", "chop_t")]
     switch_left = left - 0.31
     for nname, pname, outer, inner, ngate, pgate in switches:
-        slot_list = [net if net in (outer, inner) else None for net in ("outer", "src", "amp_p")]
-        slot_list[0] = outer if outer not in ("src", "amp_p") else None
+        slot_list = [outer if outer != "src" else None, "src" if "src" in (outer, inner) else None,
+                     "amp_p" if inner == "amp_p" else None]
         count = finger(nname)[3]
         nmos(nname, [nname], left, [ngate] * count, alternate(count, outer, inner), slots=slot_list)
         width = rows[nname].right - rows[nname].left
@@ -423,16 +423,16 @@ def draw_chopper(cv, x, y):
     # sources of the logic and drivers tied straight to their rails
     for key, r in rows.items():
         for strip, net in zip(r.strips, r.stripes):
-            if net == "VSS" and r.base < top_n - 0.1 - 0 and r.top_edge <= top_n + 0.01:
+            if net == "VSS" and r.top_edge <= top_n + 0.01:
                 cv.metal(M1, strip - 0.08, ties["VSS"].y, strip + 0.08, r.base + 0.1, net)
             elif net in ("VQ", "reservoir_b", "reservoir_t") and r.base == base_p and ties[net].x0 < strip < ties[net].x1:
                 cv.metal(M1, strip - 0.08, r.top_edge - 0.1, strip + 0.08, ties[net].y, net)
-    return rows, ties, channel, columns, (x, y, right, ties["VCM"].y + 0.6), jog, top_n, base_p
+    return rows, ties, channel, columns, jog
 
 
 def route_chopper(cv, chopper):
     """Wires inside the chopper row. Returns the Metal3 ends left for the routes outside it."""
-    rows, ties, channel, columns, extent, jog, top_n, base_p = chopper
+    rows, ties, channel, columns, jog = chopper
     ends = {}
     below = ties["VSS"].y - 1.5
     above = ties["VCM"].y + 1.2
@@ -532,7 +532,6 @@ def route_chopper(cv, chopper):
     src_low = rows["sin_n"].buses["src"]
     bal = rows["bal"]
     x = snap(bal.left + 2.5)
-    cv.hwire(M2, src_low.y, bal.buses["src"].x0, bal.buses["src"].x1, src_low.width, "src")
     cv.land(src_low, x, M3)
     cv.land(rows["sin_p"].buses["src"], x, M3)
     cv.vwire(M3, x, src_low.y, rows["sin_p"].buses["src"].y, 0.3, "src")
@@ -579,16 +578,18 @@ def draw_amp(cv, cx, y):
     base = ties["VSS1"].y + 0.22 + 1.2
     gates, stripes = interleave(["A", "A", "B", "B", "B", "B", "A", "A"], {"A": "nmir", "B": "stage1"},
                                 {"A": "nmir", "B": "nmir"}, "VSS", dummies=False)
-    mirror = place("mirror", ["mn1", "mn2"], -width(["mn1", "mn2"]) / 2, base, gates, stripes, slots=["VSS", "nmir", "stage1"])
+    half = width(["mn1", "mn2"]) / 2
+    place("mirror", ["mn1", "mn2"], -half, base, gates, stripes, slots=["VSS", "nmir", "stage1"])
     count = finger("mo")[3]
-    place("mo", ["mo"], 12.0, base, ["stage1"] * count, alternate(count, "VSS", "OUT"), slots=["VSS", "OUT"])
-    for key, names, left, drain in (("sink1", ["sb1", "sc1"], -21.0, "pb1"), ("sink2", ["sb2", "sc2"], -25.5, "pb2"),
-                                    ("sinko", ["sbo", "sco"], 40.0, "pbo")):
+    place("mo", ["mo"], half + 2.33, base, ["stage1"] * count, alternate(count, "VSS", "OUT"), slots=["VSS", "OUT"])
+    for key, names, left, drain in (("sink1", ["sb1", "sc1"], -half - 11.33, "pb1"),
+                                    ("sink2", ["sb2", "sc2"], -half - 15.83, "pb2"),
+                                    ("sinko", ["sbo", "sco"], rows["mo"].right - cx + 13.42, "pbo")):
         place(key, names, left, base, ["nsink", "VCM"], ["VSS", key.replace("sink", "sk"), drain], bottom=["nsink"])
-    place("mbias", ["mbias"], 34.5, base, ["IBIAS"], ["VSS", "IBIAS"])
+    place("mbias", ["mbias"], rows["mo"].right - cx + 7.92, base, ["IBIAS"], ["VSS", "IBIAS"])
     top_n = max(r.top for r in rows.values())
     kind, w, l, bends = RESISTORS["rz"]
-    boxes, _ = resistor(cv, kind, cx + 29.5, base + 1.05, w, l, bends)
+    boxes, _ = resistor(cv, kind, rows["mo"].right + 2.92, base + 1.05, w, l, bends)
     ties["rz"] = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
 
     # folding devices, each in its own well on its source
@@ -612,10 +613,11 @@ def draw_amp(cv, cx, y):
     place("mpc2", ["mpc2"], 1.5, base, ["pb2"] * count, alternate(count, "src2", "fold2"), slots=["src2", "fold2"],
           bottom=["pb2"])
     count = finger("mpl")[3]
-    place("mpl", ["mpl"], 17.5, base, ["pbo"] * count, alternate(count, "VDD", "OUT"), slots=["VDD", "OUT"], bottom=["pbo"])
-    place("pbo", ["pbo"], 40.5, base, ["pbo"], ["VDD", "pbo"], bottom=["pbo"])
-    place("pb1", ["pb1"], -21.5, base, ["pb1"] * 2, ["VDD", "pb1", "VDD"], bottom=["pb1"])
-    place("pb2", ["pb2"], -25.2, base, ["pb2"], ["VDD", "pb2"], bottom=["pb2"], buses="above")
+    place("mpl", ["mpl"], rows["mpc2"].right - cx + 2.1, base, ["pbo"] * count, alternate(count, "VDD", "OUT"),
+          slots=["VDD", "OUT"], bottom=["pbo"])
+    place("pbo", ["pbo"], rows["sinko"].left - cx + 0.5, base, ["pbo"], ["VDD", "pbo"], bottom=["pbo"])
+    place("pb1", ["pb1"], rows["sink1"].left - cx - 0.5, base, ["pb1"] * 2, ["VDD", "pb1", "VDD"], bottom=["pb1"])
+    place("pb2", ["pb2"], rows["sink2"].left - cx + 0.3, base, ["pb2"], ["VDD", "pb2"], bottom=["pb2"], buses="above")
     supply_bottom = base - 1.3
     ties["VDD1"] = tap(cv, "n", cx - 47.5, cx + 47.5, max(r.top for r in rows.values() if abs(r.base - base) < 0.01) + 0.5, "VDD")
 
@@ -625,8 +627,7 @@ def draw_amp(cv, cx, y):
     for key, start in (("mpa", ["A", "A", "B", "B"]), ("mpb", ["B", "B", "A", "A"])):
         order = start * (count // 2 // 2)
         gates, stripes = interleave(order, {"A": "src1", "B": "src2"}, {"A": "pb1", "B": "pb1"}, "VDD", dummies=False)
-        half = [name for name in ("mp1", "mp2")]
-        kind, length, finger_width, _ = spec(*half)
+        kind, length, finger_width, _ = spec("mp1", "mp2")
         rows[key] = mos_row(cv, kind, snap(cx - (len(gates) * (length + 0.38) + 0.3) / 2), snap(base), length,
                             finger_width, gates, stripes, slots=["src1", "VDD", "src2"],
                             bottom=["pb1"] if key == "mpa" else ())
@@ -655,11 +656,6 @@ def link(cv, x, first, second, net=None, stretch=False):
             cv.hwire(term.level, term.y, term.x1 if x > term.x1 else term.x0, x, term.width, net)
         cv.land(term, x, M3, net)
     cv.vwire(M3, x, first.y, second.y, 0.3, net)
-
-
-def tie_down(cv, x, term, tie, net):
-    """Metal3 from a bus down or up to a tie strip, vias at both ends."""
-    link(cv, x, term, tie, net)
 
 
 def route_amp(cv, cx, amp):
@@ -710,13 +706,14 @@ def route_amp(cv, cx, amp):
     ends["OUT"] = r["mpl"].buses["OUT"]
 
     # bias diodes: sink drains, diodes, the gates they drive and their gate capacitors
-    link(cv, at(-17.3), r["sink1"].buses["pb1"], r["pb1"].buses["pb1"], stretch=True)
-    cv.vwire(M3, at(-17.3), r["pb1"].buses["pb1"].y, r["db1"].gates["pb1"].y, 0.3, "pb1")
+    pb1 = snap(r["sink1"].right + 0.64)
+    link(cv, pb1, r["sink1"].buses["pb1"], r["pb1"].buses["pb1"], stretch=True)
+    cv.vwire(M3, pb1, r["pb1"].buses["pb1"].y, r["db1"].gates["pb1"].y, 0.3, "pb1")
     for term in (r["pb1"].gates["pb1"], r["mpa"].gates["pb1"], r["mpb"].gates["pb1"], r["db1"].gates["pb1"]):
-        if not term.x0 <= at(-17.3) <= term.x1:
-            cv.hwire(M1, term.y, term.x1, at(-17.3), 0.3, "pb1")
-        cv.land(term, at(-17.3), M3, "pb1")
-    pb2 = at(-22.6)
+        if not term.x0 <= pb1 <= term.x1:
+            cv.hwire(M1, term.y, term.x1, pb1, 0.3, "pb1")
+        cv.land(term, pb1, M3, "pb1")
+    pb2 = snap(r["sink2"].right - 0.16)
     link(cv, pb2, r["sink2"].buses["pb2"], r["pb2"].buses["pb2"], stretch=True)
     cv.vwire(M3, pb2, r["pb2"].buses["pb2"].y, r["db2"].gates["pb2"].y, 0.3, "pb2")
     bar = r["pb2"].gates["pb2"]
@@ -730,7 +727,7 @@ def route_amp(cv, cx, amp):
         cascode = r["mpc1" if offset < 0 else "mpc2"].gates["pb2"]
         cv.stack(at(offset), under, M2, M1, "pb2")
         cv.metal(M1, at(offset) - 0.13, under, at(offset) + 0.13, cascode.y, "pb2")
-    pbo = at(42.9)
+    pbo = snap(r["sinko"].right - 0.16)
     link(cv, pbo, r["sinko"].buses["pbo"], r["pbo"].buses["pbo"], stretch=True)
     cv.vwire(M3, pbo, r["pbo"].buses["pbo"].y, r["dbo"].gates["pbo"].y, 0.3, "pbo")
     bar = r["pbo"].gates["pbo"]
@@ -745,10 +742,11 @@ def route_amp(cv, cx, amp):
         cv.land(term, term.mid(), M2)
     ends["nsink"] = straps[-1]
     vcm = []
-    for key, offset in (("sink2", -23.5), ("sink1", -19.0), ("sinko", 41.95)):
+    for key in ("sink2", "sink1", "sinko"):
         term = r[key].gates["VCM"]
-        cv.land(term, at(offset), M4, "VCM")
-        vcm.append((at(offset), term.y))
+        x = snap(term.x0 + 0.25)
+        cv.land(term, x, M4, "VCM")
+        vcm.append((x, term.y))
     low = min(y for _, y in vcm)
     cv.hwire(M4, low, vcm[0][0], vcm[-1][0], 0.3, "VCM")
     for x, y in vcm:
@@ -766,13 +764,13 @@ def route_amp(cv, cx, amp):
 
     # ground: NMOS sources to the substrate ties
     for offset in (-35, -25, 25, 35):
-        tie_down(cv, at(offset), r["tail"].buses["VSS"], ties["VSS0"], "VSS")
+        link(cv, at(offset), r["tail"].buses["VSS"], ties["VSS0"], "VSS")
     for key in ("mirror", "mo", "mbias"):
         for strip, net in zip(r[key].strips, r[key].stripes):
             if net == "VSS":
                 cv.metal(M1, strip - 0.08, ties["VSS1"].y, strip + 0.08, r[key].base + 0.1, "VSS")
     for key in ("sink1", "sink2", "sinko"):
-        tie_down(cv, r[key].strips[0], r[key].buses["VSS"], ties["VSS1"], "VSS")
+        link(cv, r[key].strips[0], r[key].buses["VSS"], ties["VSS1"], "VSS")
     for offset in (-43.2, 43.2):
         cv.land(ties["VSS0"], at(offset), M3, "VSS")
         cv.land(ties["VSS1"], at(offset), M3, "VSS")
@@ -785,8 +783,8 @@ def route_amp(cv, cx, amp):
             if net == "VDD":
                 cv.metal(M1, strip - 0.08, r[key].top_edge - 0.1, strip + 0.08, ties[tie].y, "VDD")
     for offset in (-30, 30):
-        tie_down(cv, at(offset), r["mpa"].buses["VDD"], ties["VDD1"], "VDD")
-        tie_down(cv, at(offset), r["mpb"].buses["VDD"], ties["VDD2"], "VDD")
+        link(cv, at(offset), r["mpa"].buses["VDD"], ties["VDD1"], "VDD")
+        link(cv, at(offset), r["mpb"].buses["VDD"], ties["VDD2"], "VDD")
     for offset in (-47.0, 47.0):
         for tie in ("VDD1", "VDD2", "VDD3", "VDD4"):
             cv.land(ties[tie], at(offset), M3, "VDD")
@@ -833,12 +831,9 @@ def draw_bank(cv, x, y):
 def route_top(cv, blocks):
     """Routes between the blocks, the bank and the pins."""
     chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank = blocks
-    rows, ties, channel = chopper[:3]
-    amp_rows, amp_ties = amp
+    ties, channel = chopper[1:3]
+    amp_ties = amp[1]
     cx = AMP_AXIS
-
-    def riser(x, y0, y1, net, low=M3, high=M4):
-        cv.vwire(M3, x, y0, y1, 0.3, net)
 
     # ground: one Metal1 rail under the chopper, the gain switches and the amplifier, a Metal3 spine on the left
     spine = -1.5
@@ -1086,7 +1081,7 @@ def main():
     gain, gain_ties = draw_gain(cv, *GAIN)
 
     print("frontend: feedback string")
-    string_nodes, rail, _ = draw_string(cv, *STRING_AT)
+    string_nodes, rail = draw_string(cv, *STRING_AT)
 
     print("frontend: amplifier")
     amp = draw_amp(cv, AMP_AXIS, 0)

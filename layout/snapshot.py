@@ -34,12 +34,10 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    if BOX:
-        view.zoom_box(pya.DBox(*map(float, BOX.split(","))))
-    else:
-        view.zoom_fit()
-    extent = view.box()
+    extent = pya.DBox(*map(float, BOX.split(","))) if BOX else view.active_cellview().cell.dbbox().enlarged(2, 2)
     height = max(1, int(WIDTH * extent.height() / extent.width()))
+    view.resize(WIDTH, height)
+    view.zoom_box(extent)
     os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
     view.save_image(PNG, WIDTH, height)
     print(f"snapshot: wrote {PNG}, {WIDTH} x {height}, {os.path.getsize(PNG) // 1024} kB")

@@ -130,11 +130,12 @@ MIMS = {
 # MIM bank, columns from the left, rows from the bottom (None leaves a place empty).
 BANK = [["cres_b1", "cres_t1", None], ["cres_b2", "cres_t2", "cvcm"], ["cc1", "cl1", "cl2"], ["cc2", "cbf", "cbf2"]]
 
-# Block origins (um).
+# Block origins and gaps (um). The gain switches follow the chopper row and the amplifier the gain
+# switches, so that a resize moves them.
 CHOPPER = (0, 0)
-GAIN = (92, 0)
+GAIN_GAP = 6.0
+AMP_GAP = 3.0
 STRING_AT = (0, 46)
-AMP_AXIS = 178
 RRES_AT = (0.5, 64)
 BANK_AT = (0, 148)
 PIN_X = -3.0
@@ -188,13 +189,17 @@ def interleave(owners, drains, gate_nets, source, dummies=True):
     return gates, stripes
 
 
-def pair_order(count_a, count_b):
-    """Common-centroid order of two equal devices: pairs ABBA..., with single fingers at the ends when odd."""
+def centroid_order(count_a, count_b):
+    """Finger owners of two equal devices that share a source, in runs of two about a common centroid.
+
+    An odd count puts a single finger of each device at the two ends.
+    """
     if count_a != count_b:
-        raise ValueError(f"the pair needs equal finger counts, not {count_a} and {count_b}")
+        raise ValueError(f"the two devices need equal finger counts, not {count_a} and {count_b}")
     if count_a % 2:
         return ["A"] + ["B", "B", "A", "A"] * (count_a // 2) + ["B"]
-    return ["A", "A", "B", "B"] * (count_a // 2)
+    runs = (["A", "B", "B", "A"] * count_a)[:count_a]
+    return [owner for owner in runs for _ in range(2)]
 
 
 def string_chain():
@@ -545,6 +550,18 @@ def route_chopper(cv, chopper):
     return ends
 
 
+def amp_reach():
+    """How far the amplifier reaches left of its axis, from the sizes in the table."""
+    _, length, _, count = spec("m1", "m2")
+    pair = (count + 2) * (length + 0.38) + 0.3
+    half = pcell_width(["mn1", "mn2"]) / 2
+    lower = max(pcell_width(["tail"]) / 2, pair / 2, half + 15.83) + 2.5 + 2.5
+    folding = 1.25 + pcell_width(["mcg1"]) + 0.31
+    supply = max(pcell_width(["mp1", "mp2"]) / 4, (pcell_width(["db1"]) + 2.0 + pcell_width(["dbo"])) / 2,
+                 pcell_width(["db2"]) / 2, half + 15.53) + 2.5 + 0.31
+    return max(lower, folding, supply)
+
+
 def draw_amp(cv, cx, y):
     """The folded-cascode amplifier in rows around a vertical axis at cx, NMOS below, PMOS above.
 
@@ -560,7 +577,7 @@ def draw_amp(cv, cx, y):
         return pcell_width(names)
 
     # tail, gate strap underneath
-    ties["VSS0"] = tap(cv, "p", cx - 44, cx + 44, y, "VSS")
+    levels = {"VSS0": y}
     base = y + 1.5
     count = finger("tail")[3]
     tail = place("tail", ["tail"], -width(["tail"]) / 2, base, ["nbias"] * count, alternate(count, "VSS", "tail"),
@@ -568,16 +585,16 @@ def draw_amp(cv, cx, y):
 
     # input pair, common centroid with a dummy at each end
     base = tail.top_edge + 1.7
-    order = pair_order(finger("m1")[3], finger("m2")[3])
+    order = centroid_order(finger("m1")[3], finger("m2")[3])
     gates, stripes = interleave(order, {"A": "fold1", "B": "fold2"}, {"A": "amp_p", "B": "inn"}, "tail")
     pair = place("pair", ["m1", "m2"], -(len(gates) * 0.88 + 0.3) / 2, base, gates, stripes,
                  slots=["tail", "fold1", "fold2"], bottom=["inn"])
-    ties["VSS1"] = tap(cv, "p", cx - 44, cx + 44, pair.top + 0.45, "VSS")
+    levels["VSS1"] = pair.top + 0.45
 
     # mirror, output driver and the bias sinks
-    base = ties["VSS1"].y + 0.22 + 1.2
-    gates, stripes = interleave(["A", "A", "B", "B", "B", "B", "A", "A"], {"A": "nmir", "B": "stage1"},
-                                {"A": "nmir", "B": "nmir"}, "VSS", dummies=False)
+    base = levels["VSS1"] + 0.44 + 1.2
+    order = centroid_order(finger("mn1")[3], finger("mn2")[3])
+    gates, stripes = interleave(order, {"A": "nmir", "B": "stage1"}, {"A": "nmir", "B": "nmir"}, "VSS", dummies=False)
     half = width(["mn1", "mn2"]) / 2
     place("mirror", ["mn1", "mn2"], -half, base, gates, stripes, slots=["VSS", "nmir", "stage1"])
     count = finger("mo")[3]
@@ -619,32 +636,50 @@ def draw_amp(cv, cx, y):
     place("pb1", ["pb1"], rows["sink1"].left - cx - 0.5, base, ["pb1"] * 2, ["VDD", "pb1", "VDD"], bottom=["pb1"])
     place("pb2", ["pb2"], rows["sink2"].left - cx + 0.3, base, ["pb2"], ["VDD", "pb2"], bottom=["pb2"], buses="above")
     supply_bottom = base - 1.3
-    ties["VDD1"] = tap(cv, "n", cx - 47.5, cx + 47.5, max(r.top for r in rows.values() if abs(r.base - base) < 0.01) + 0.5, "VDD")
+    supply = [key for key, r in rows.items() if abs(r.base - base) < 0.01]
+    levels["VDD1"] = max(rows[key].top for key in supply) + 0.5
 
-    # current sources in two rows, common centroid across them
-    base = ties["VDD1"].y + 0.22 + 1.2
+    # current sources in two rows, the second row the mirror image of the first
+    base = levels["VDD1"] + 0.44 + 1.2
     count = finger("mp1")[3]
-    for key, start in (("mpa", ["A", "A", "B", "B"]), ("mpb", ["B", "B", "A", "A"])):
-        order = start * (count // 2 // 2)
+    kind, length, finger_width, _ = spec("mp1", "mp2")
+    drawn = 0
+    for key, share, swap in (("mpa", count // 2, {}), ("mpb", count - count // 2, {"A": "B", "B": "A"})):
+        order = [swap.get(owner, owner) for owner in centroid_order(share, share)]
         gates, stripes = interleave(order, {"A": "src1", "B": "src2"}, {"A": "pb1", "B": "pb1"}, "VDD", dummies=False)
-        kind, length, finger_width, _ = spec("mp1", "mp2")
         rows[key] = mos_row(cv, kind, snap(cx - (len(gates) * (length + 0.38) + 0.3) / 2), snap(base), length,
                             finger_width, gates, stripes, slots=["src1", "VDD", "src2"],
                             bottom=["pb1"] if key == "mpa" else ())
+        drawn += len(gates)
+        supply.append(key)
         base = rows[key].top_edge + 1.2
-    ties["VDD2"] = tap(cv, "n", cx - 47.5, cx + 47.5, rows["mpb"].top + 0.5, "VDD")
+    if drawn != count + finger("mp2")[3]:
+        raise ValueError(f"mp1 and mp2: {drawn} fingers drawn, {count + finger('mp2')[3]} in the table")
+    levels["VDD2"] = rows["mpb"].top + 0.5
 
     # gate capacitors of the bias diodes
-    base = ties["VDD2"].y + 0.22 + 1.2
-    for key, left in (("db1", -55.0), ("dbo", 32.0)):
+    base = levels["VDD2"] + 0.44 + 1.2
+    left = -(width(["db1"]) + 2.0 + width(["dbo"])) / 2
+    for key in ("db1", "dbo"):
         count = finger(key)[3]
-        place(key, [key], left, base, [key.replace("d", "p", 1)] * count, ["VDD"] * (count + 1), bottom=[key.replace("d", "p", 1)])
-    ties["VDD3"] = tap(cv, "n", cx - 56, cx + 56, rows["db1"].top_edge + 0.5, "VDD")
-    base = ties["VDD3"].y + 0.22 + 1.2
+        gate = key.replace("d", "p", 1)
+        place(key, [key], left, base, [gate] * count, ["VDD"] * (count + 1), bottom=[gate])
+        left += width([key]) + 2.0
+    levels["VDD3"] = rows["db1"].top_edge + 0.5
+    base = levels["VDD3"] + 0.44 + 1.2
     count = finger("db2")[3]
     place("db2", ["db2"], -width(["db2"]) / 2, base, ["pb2"] * count, ["VDD"] * (count + 1), bottom=["pb2"])
-    ties["VDD4"] = tap(cv, "n", cx - 56, cx + 56, rows["db2"].top_edge + 0.5, "VDD")
-    cv.box("NWell", cx - 56.31, supply_bottom, cx + 56.31, ties["VDD4"].y + 0.22 + 0.31)
+    levels["VDD4"] = rows["db2"].top_edge + 0.5
+    supply += ["db1", "dbo", "db2"]
+
+    # ties across the widest row of each half, the supply well around them
+    lower = [key for key in rows if key not in supply and not key.startswith("mcg")]
+    for names, kind, keys in ((("VSS0", "VSS1"), "p", lower), (("VDD1", "VDD2", "VDD3", "VDD4"), "n", supply)):
+        low = min(rows[key].left for key in keys) - 2.5
+        high = max(rows[key].right for key in keys) + 2.5
+        for name in names:
+            ties[name] = tap(cv, kind, low, high, levels[name], name[:3])
+    cv.box("NWell", ties["VDD1"].x0 - 0.31, supply_bottom, ties["VDD1"].x1 + 0.31, ties["VDD4"].y + 0.22 + 0.31)
     return rows, ties
 
 
@@ -690,7 +725,7 @@ def route_amp(cv, cx, amp):
     rz_x = top.mid()
     cv.stack(at(-2.35), jog, M3, M2, "stage1")
     cv.hwire(M2, jog, at(-2.35), rz_x, 0.2, "stage1")
-    for x, low in ((at(16), r["mo"].gates["stage1"].y), (rz_x, top.y)):
+    for x, low in ((snap(r["mo"].left + 4.0), r["mo"].gates["stage1"].y), (rz_x, top.y)):
         cv.stack(x, jog, M2, M1, "stage1")
         cv.metal(M1, x - 0.13, low, x + 0.13, jog, "stage1")
     ends["stage1"] = (rz_x, jog)
@@ -763,18 +798,17 @@ def route_amp(cv, cx, amp):
     ends["nbias"] = r["tail"].gates["nbias"]
 
     # ground: NMOS sources to the substrate ties
-    for offset in (-35, -25, 25, 35):
-        link(cv, at(offset), r["tail"].buses["VSS"], ties["VSS0"], "VSS")
+    half = (r["tail"].right - r["tail"].left) / 2
+    for share in (-0.85, -0.6, 0.6, 0.85):
+        link(cv, at(share * half), r["tail"].buses["VSS"], ties["VSS0"], "VSS")
     for key in ("mirror", "mo", "mbias"):
         for strip, net in zip(r[key].strips, r[key].stripes):
             if net == "VSS":
                 cv.metal(M1, strip - 0.08, ties["VSS1"].y, strip + 0.08, r[key].base + 0.1, "VSS")
     for key in ("sink1", "sink2", "sinko"):
         link(cv, r[key].strips[0], r[key].buses["VSS"], ties["VSS1"], "VSS")
-    for offset in (-43.2, 43.2):
-        cv.land(ties["VSS0"], at(offset), M3, "VSS")
-        cv.land(ties["VSS1"], at(offset), M3, "VSS")
-        cv.vwire(M3, at(offset), ties["VSS0"].y, ties["VSS1"].y, 0.3, "VSS")
+    for x in (ties["VSS0"].x0 + 0.5, ties["VSS0"].x1 - 0.5):
+        link(cv, snap(x), ties["VSS0"], ties["VSS1"], "VSS")
 
     # supply: PMOS sources and gate capacitors to the well ties
     for key, tie in (("mpl", "VDD1"), ("pbo", "VDD1"), ("pb1", "VDD1"), ("pb2", "VDD1"), ("db1", "VDD3"), ("dbo", "VDD3"),
@@ -785,10 +819,11 @@ def route_amp(cv, cx, amp):
     for offset in (-30, 30):
         link(cv, at(offset), r["mpa"].buses["VDD"], ties["VDD1"], "VDD")
         link(cv, at(offset), r["mpb"].buses["VDD"], ties["VDD2"], "VDD")
-    for offset in (-47.0, 47.0):
+    for x in (snap(ties["VDD1"].x0 + 0.5), snap(ties["VDD1"].x1 - 0.5)):
         for tie in ("VDD1", "VDD2", "VDD3", "VDD4"):
-            cv.land(ties[tie], at(offset), M3, "VDD")
-        cv.vwire(M3, at(offset), ties["VDD1"].y, ties["VDD4"].y, 0.3, "VDD")
+            cv.land(ties[tie], x, M3, "VDD")
+        cv.vwire(M3, x, ties["VDD1"].y, ties["VDD4"].y, 0.3, "VDD")
+    ends["VDD"] = (snap(ties["VDD1"].x0 + 0.5), snap((ties["VDD1"].y + ties["VDD4"].y) / 2))
 
     # current source drains to the cascode sources
     for net, offsets, cascode in (("src1", (-12, -4.5), "mpc1"), ("src2", (4.5, 12), "mpc2")):
@@ -799,8 +834,9 @@ def route_amp(cv, cx, amp):
     # inputs out to the left on Metal2
     for net, term in (("amp_p", r["pair"].gates["amp_p"]), ("inn", r["pair"].gates["inn"])):
         cv.land(term, term.x0 + 0.2, M2, net)
-        cv.hwire(M2, term.y, term.x0 + 0.2, at(-46), 0.2, net)
-        ends[net] = (at(-46), term.y)
+        exit_x = snap(ties["VSS0"].x0 - 2.0)
+        cv.hwire(M2, term.y, term.x0 + 0.2, exit_x, 0.2, net)
+        ends[net] = (exit_x, term.y)
     return ends
 
 
@@ -828,12 +864,11 @@ def draw_bank(cv, x, y):
     return caps, (x, y, left - 2.0, y + sum(heights) + 4.0)
 
 
-def route_top(cv, blocks):
-    """Routes between the blocks, the bank and the pins."""
+def route_top(cv, cx, blocks):
+    """Routes between the blocks, the bank and the pins; cx is the amplifier's axis."""
     chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank = blocks
     ties, channel = chopper[1:3]
     amp_ties = amp[1]
-    cx = AMP_AXIS
 
     # ground: one Metal1 rail under the chopper, the gain switches and the amplifier, a Metal3 spine on the left
     spine = -1.5
@@ -1062,7 +1097,7 @@ def route_top(cv, blocks):
                 cv.stack(caps[name]["x"] + side, y, M4, M5, "VSS", pads=False)
 
     # supply and ground labels
-    cv.label(M3, snap(cx - 47.0), 100.0, "VDD")
+    cv.label(M3, *amp_ends["VDD"], "VDD")
     cv.label(M3, spine, 100.0, "VSS")
 
 
@@ -1078,28 +1113,30 @@ def main():
     chopper_ends = route_chopper(cv, chopper)
 
     print("frontend: gain switches")
-    gain, gain_ties = draw_gain(cv, *GAIN)
+    gain, gain_ties = draw_gain(cv, chopper[1]["VSS"].x1 + GAIN_GAP, CHOPPER[1])
 
     print("frontend: feedback string")
     string_nodes, rail = draw_string(cv, *STRING_AT)
 
     print("frontend: amplifier")
-    amp = draw_amp(cv, AMP_AXIS, 0)
-    amp_ends = route_amp(cv, AMP_AXIS, amp)
+    axis = snap(gain_ties["p"].x1 + AMP_GAP + amp_reach())
+    amp = draw_amp(cv, axis, CHOPPER[1])
+    amp_ends = route_amp(cv, axis, amp)
 
+    print("frontend: MIM bank")
+    caps, bank = draw_bank(cv, *BANK_AT)
+
+    # rbf and rbf2 lie along the bottom edge, turned so that both ends of each face the right edge
     print("frontend: resistors")
     kind, w, l, bends = RESISTORS["rres"]
     rres = resistor(cv, kind, *RRES_AT, w, l, bends)[0]
     rbf = {}
     for index, name in enumerate(("rbf", "rbf2")):
         kind, w, l, bends = RESISTORS[name]
-        rbf[name] = resistor(cv, kind, 250 - 1.66, -8.0 - index * 8.0, w, l, bends, rotation=90)[0]
-
-    print("frontend: MIM bank")
-    caps, bank = draw_bank(cv, *BANK_AT)
+        rbf[name] = resistor(cv, kind, bank[2] - 2.0, CHOPPER[1] - 8.0 - index * 8.0, w, l, bends, rotation=90)[0]
 
     print("frontend: routes")
-    route_top(cv, (chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank))
+    route_top(cv, axis, (chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank))
 
     shorts = cv.shorts()
     for line in shorts:

@@ -25,7 +25,6 @@ TOP_ENCLOSURE = 0.42
 
 # smallest pad on each level, from the area and width rules
 PAD = {1: 0.38, 2: 0.38, 3: 0.38, 4: 0.38, 5: 0.38, 6: 1.64}
-WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
 
 CONTACT, CONTACT_PITCH = 0.16, 0.36
 
@@ -77,17 +76,6 @@ class Canvas:
         half = width / 2
         return self.metal(level, x - half, min(y0, y1) - half, x + half, max(y0, y1) + half, net)
 
-    def path(self, net, width, points, levels):
-        """Manhattan path: levels[i] is the metal of the segment from points[i] to points[i + 1]."""
-        for index, ((xa, ya), (xb, yb)) in enumerate(zip(points, points[1:])):
-            level = levels[index]
-            if ya == yb:
-                self.hwire(level, ya, xa, xb, width, net)
-            else:
-                self.vwire(level, xa, ya, yb, width, net)
-            if index + 1 < len(levels) and levels[index + 1] != level:
-                self.stack(xb, yb, level, levels[index + 1], net)
-
     def via_array(self, level, x, y, columns, rows):
         size, space, _ = VIA_RULES[level]
         if columns > 3 and rows > 3 and level < 5:
@@ -100,11 +88,11 @@ class Canvas:
                 self.box(VIAS[level], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
         return (columns * size + (columns - 1) * space, rows * size + (rows - 1) * space)
 
-    def stack(self, x, y, low, high, net, columns=1, rows=1, pads=True):
-        """Vias from metal low to metal high at (x, y), with pads on the levels between."""
+    def stack(self, x, y, low, high, net, pads=True):
+        """Vias from metal low to metal high at (x, y), with pads on the levels between (and on the ends unless pads is off)."""
         low, high = min(low, high), max(low, high)
         for level in range(low, high):
-            width, height = self.via_array(level, x, y, columns, rows)
+            width, height = self.via_array(level, x, y, 1, 1)
             enclosure = VIA_RULES[level][2]
             for pad_level, pad_enclosure in ((level, enclosure), (level + 1, TOP_ENCLOSURE if level == 5 else enclosure)):
                 if pad_level in (low, high) and not pads:
@@ -131,17 +119,12 @@ class Canvas:
         number, _ = LAYERS[METALS[level]]
         self.cell.shapes(self.layout.layer(number, 25)).insert(pya.DText(text, snap(x), snap(y)))
 
-    def pin(self, level, box, text):
-        number, _ = LAYERS[METALS[level]]
-        self.cell.shapes(self.layout.layer(number, 2)).insert(box)
-        self.label(level, box.center().x, box.center().y, text)
-
-    def pcell(self, name, params, x, y, rotation=0, mirror=False):
+    def pcell(self, name, params, x, y, rotation=0):
         """One IHP PCell placed at (x, y); returns its shapes by layer, in the top cell's coordinates."""
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"PCell {name} could not be made from {params}")
-        trans = pya.DCplxTrans(1, rotation, mirror, snap(x), snap(y))
+        trans = pya.DCplxTrans(1, rotation, False, snap(x), snap(y))
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
         found = {}
         for name_of_layer, (number, datatype) in LAYERS.items():

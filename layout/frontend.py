@@ -230,7 +230,7 @@ def draw_string(cv, x, y):
     # place units and dummies
     for row in range(STRING_ROWS):
         for slot in (0, per_row + 1):
-            ends, _ = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
+            ends = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
             low, high = sorted((end_term(box) for box in ends), key=lambda term: term.y)
             cv.metal(M1, low.x0, low.y - low.width / 2, low.x1, high.y + high.width / 2, "VSS")
             if row:
@@ -238,7 +238,7 @@ def draw_string(cv, x, y):
     for index, (start, end, chain) in enumerate(units):
         row, column = divmod(index, per_row)
         slot = column + 1 if row % 2 == 0 else per_row - column
-        boxes, _ = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
+        boxes = resistor(cv, "rppd", x + slot * pitch_x, y + row * pitch_y, width, length)
         ends = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
         previous = placed[-1] if placed else None
         if previous is None or previous["chain"] != chain or previous["end"] != start:
@@ -606,7 +606,7 @@ def draw_amp(cv, cx, y):
     place("mbias", ["mbias"], rows["mo"].right - cx + 7.92, base, ["IBIAS"], ["VSS", "IBIAS"])
     top_n = max(r.top for r in rows.values())
     kind, w, l, bends = RESISTORS["rz"]
-    boxes, _ = resistor(cv, kind, rows["mo"].right + 2.92, base + 1.05, w, l, bends)
+    boxes = resistor(cv, kind, rows["mo"].right + 2.92, base + 1.05, w, l, bends)
     ties["rz"] = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
 
     # folding devices, each in its own well on its source
@@ -1129,11 +1129,11 @@ def main():
     # rbf and rbf2 lie along the bottom edge, turned so that both ends of each face the right edge
     print("frontend: resistors")
     kind, w, l, bends = RESISTORS["rres"]
-    rres = resistor(cv, kind, *RRES_AT, w, l, bends)[0]
+    rres = resistor(cv, kind, *RRES_AT, w, l, bends)
     rbf = {}
     for index, name in enumerate(("rbf", "rbf2")):
         kind, w, l, bends = RESISTORS[name]
-        rbf[name] = resistor(cv, kind, bank[2] - 2.0, CHOPPER[1] - 8.0 - index * 8.0, w, l, bends, rotation=90)[0]
+        rbf[name] = resistor(cv, kind, bank[2] - 2.0, CHOPPER[1] - 8.0 - index * 8.0, w, l, bends, rotation=90)
 
     print("frontend: routes")
     route_top(cv, axis, (chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank))

@@ -1,4 +1,4 @@
-# Device rows, taps, resistors and MIM arrays from IHP's PCells
+# Device rows, taps, resistors and MIM caps from IHP's PCells
 
 from drawing import M1, M2, M4, M5, Term, snap, um
 
@@ -12,10 +12,6 @@ class Row:
 
     def __init__(self):
         self.buses, self.gates = {}, {}
-
-
-def _unique(boxes):
-    return sorted({box for box in boxes})
 
 
 def mos_row(cv, kind, x, y, l, finger, gates, stripes, slots=None, widths=None, buses="over", bottom=()):
@@ -153,11 +149,8 @@ def tap(cv, kind, x0, x1, y, net):
 
 
 def resistor(cv, kind, x, y, w, l, bends=0, rotation=0):
-    """An rppd or rhigh PCell; returns the boxes of its two Metal1 ends, in the PCell's order, and its extent."""
-    shapes = cv.pcell(kind, {"w": um(w), "l": um(l), "b": str(bends)}, x, y, rotation)
-    boxes = [box for found in shapes.values() for box in found]
-    extent = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-    return shapes["Metal1"], extent
+    """An rppd or rhigh PCell; returns the boxes of its two Metal1 ends, in the PCell's order."""
+    return cv.pcell(kind, {"w": um(w), "l": um(l), "b": str(bends)}, x, y, rotation)["Metal1"]
 
 
 def end_term(box, net=None):
@@ -178,13 +171,16 @@ def mim_cap(cv, x, y, side, top_net, bottom_net, gap=3.2):
             cv.pcell("cmim", {"w": um(unit), "l": um(unit)}, x + column * (unit + gap), y + row * (unit + gap))
     extent = snap(2 * unit + gap)
     cx, cy = snap(x + extent / 2), snap(y + extent / 2)
+    # bottom plate around a hole that keeps 0.6 um from the units and from the island
     hole = 1.0
     for x0, y0, x1, y1 in ((x - 0.6, y - 0.6, cx - hole, y + extent + 0.6), (cx + hole, y - 0.6, x + extent + 0.6, y + extent + 0.6),
                            (cx - hole, y - 0.6, cx + hole, cy - hole), (cx - hole, cy + hole, cx + hole, y + extent + 0.6)):
         cv.box("Metal5", x0, y0, x1, y1, bottom_net)
+
+    # top plate down to Metal4 through the island
     cv.box("Metal5", cx - 0.4, cy - 0.4, cx + 0.4, cy + 0.4, top_net)
     cv.box("TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
     cv.box("TopMetal1", x - 0.04, y - 0.04, x + extent + 0.04, y + extent + 0.04, top_net)
     cv.stack(cx, cy, M4, M5, top_net, pads=False)
-    cv.metal(4, cx - 0.19, cy - 0.19, cx + 0.19, cy + 0.19, top_net)
+    cv.metal(M4, cx - 0.19, cy - 0.19, cx + 0.19, cy + 0.19, top_net)
     return cx, cy, (snap(x), snap(y), snap(x + extent), snap(y + extent))

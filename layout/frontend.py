@@ -967,7 +967,7 @@ def route_top(cv, cx, blocks):
         x, y = chopper_ends[net]
         level = snap(y - index * 0.6)
         bar = gain[device].gates[net]
-        target = snap(bar.x0 + (0.4 if device.startswith("g51") else 0.4) + (0.9 if device.endswith("p") else 0.0))
+        target = snap(bar.x0 + (1.3 if device.endswith("p") else 0.4))
         cv.vwire(M3, x, y, level, 0.3, net)
         cv.stack(x, level, M3, M4, net)
         cv.hwire(M4, level, x, target, 0.3, net)
@@ -978,7 +978,7 @@ def route_top(cv, cx, blocks):
     # output: string end, driver and load drains, to the bank
     end = string_nodes["OUT"][0]
     out_y = amp_ends["OUT"].y
-    out_x = snap(cx + 36)
+    out_x = snap(amp_ends["zero"][0] + 6.0)
     cv.stack(end.mid(), end.y, M1, M4, "OUT")
     cv.vwire(M4, end.mid(), end.y, out_y, 0.3, "OUT")
     cv.hwire(M4, out_y, end.mid(), out_x, 0.3, "OUT")

@@ -1138,14 +1138,18 @@ def main():
     print("frontend: routes")
     route_top(cv, axis, (chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank))
 
+    # check for shorts before writing, so that make never keeps a shorted layout
+    print("frontend: checking for shorts")
     shorts = cv.shorts()
-    for line in shorts:
-        print("frontend: short:", line)
+    if shorts:
+        for line in shorts:
+            print("frontend: short:", line)
+        if os.path.exists(OUTPUT):
+            os.remove(OUTPUT)
+        sys.exit(f"frontend: {len(shorts)} shorts, no layout written")
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     print(f"frontend: wrote {OUTPUT}")
-    if shorts:
-        sys.exit(1)
 
 
 if __name__ == "__main__":

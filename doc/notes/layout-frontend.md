@@ -51,7 +51,7 @@ message.
 
 ## Results
 
-All figures below come from the layout of commit 0856e5e, the extracted ones with capacitance only.
+All figures below come from the layout of commit 8431d47, the extracted ones with capacitance only. fe_step ran on commit 0856e5e, whose drawn geometry is the same.
 
 | Item | Result | Run |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Extracted wiring against the estimates
 
-The extracted front end (capacitance only, layout of commit 0856e5e) carries far more wiring
+The extracted front end (capacitance only, layout of commit 8431d47) carries far more wiring
 capacitance on its inner nodes than the schematic's estimated wire loads. fe_settle_drawn still holds
 at typical with 656 ns against 900 ns, but it is 95 ns slower than the schematic.
 

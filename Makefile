@@ -4,7 +4,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/larch_pile.toml
 VVP := build/rtl/sequencer.vvp
 
-.PHONY: all deps rtl reading model latch test signoff tools clean
+.PHONY: all deps rtl reading model latch range crossings layout test signoff tools clean
 
 all: rtl
 
@@ -83,6 +83,15 @@ crossings: rtl
 	       echo; echo "## $$run"; grep -E "^([a-z_]+ (ss|ff)_|row |error|Error)" build/crossings/$$run.log; \
 	   done; } > doc/runs/crossings.txt
 	@cat doc/runs/crossings.txt
+
+# front-end layout from IHP's PCells
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py layout/drawing.py layout/parts.py
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 1; }
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH"; exit 1; }
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/frontend.py
+	@test -s $@ || { echo "error: the layout script wrote no $@"; exit 1; }
 
 # project tests
 test: rtl

@@ -106,7 +106,7 @@ repeat 2
     meas tran second_rise when v(dout)=0.6 rise=2
     let width = fall_at - rise_at
     let slope = (vo_late - vo_early) / 0.4u
-    let extra = second_rise > 0
+    let extra = second_rise gt 0
     echo "$&mode $&step $&ripple $&width $&slope $&extra" >> trip.txt
     let run = run + 1
     destroy

@@ -32,6 +32,9 @@ vx vx_p vcm dc {vin}
 rth vx_p vin 10k
 vr vr_p vcm dc {vref}
 rref vr_p vref 100
+* The reference's 1 nF output decoupling also lets the fast corner at -2.5 mV through, which
+* stopped on 'timestep too small' at vr_p with the 1 TOhm shunts alone.
+cref vr_p 0 1n
 
 * pads
 cpad_in vin 0 150f

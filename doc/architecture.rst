@@ -80,25 +80,40 @@ before the source. At the boundary from "-" to "+" the input stays at the source
 that clock transfers no charge. The extra clock of the last group makes up for it, so half the
 transfers of a slot come on each clock edge: 48 in the normal measurement and 8 in the short one.
 
-The pedestal capacitor Cp has its right plate on Cs's right plate. Its left plate is at VSS in the
-bias half and at VCMS in the source half, so every transfer adds a fixed +40 fC. That makes every
-discharge time positive across both ranges and both signs, and it enters Toff, Tref and Tx alike.
+The pedestal capacitor Cp (64 fF) has its right plate on Cs's right plate. Its left plate is at
+VSS in the bias half and at VCM in the source half, so every transfer adds a fixed 38.6 fC. That
+makes every discharge time positive across both ranges and both signs, and it enters Toff, Tref
+and Tx alike. The pedestal is 1.21 times the charge of -2.5 mV at gain 51. Because Cp and Cs are
+MIM capacitors of the same corner and VCM comes from the chip, that ratio holds over the corners,
+while a pedestal taken from the rppd taps would move by 12 % with the resistor corner and would
+either uncover -2.5 mV or overfill the short window at +2.5 mV. Each transfer also adds
+(Cs + Cp)(VCMS - VG), which the tap matching and the OTA offset keep within about 2 fC (3 sigma).
 
 The integrator is an SC integrator around a folded-cascode OTA with an NMOS input at VCMI (about
-0.80 V). A positive input moves its output VO down from VCMI by at most 0.40 V. In the short
-measurement a switch removes part of Cint and Idis is halved, so the swing stays 0.40 V. During the
-discharge the Cs switches rest on VCMS, the chopper rests at the bias, and the cascoded NMOS sink
-Idis pulls charge out of the virtual ground until VO rises through VCMI. When it is off, Idis is
-steered into a dummy node rather than stopped, so its cascode stays in saturation.
+0.76 V). A positive input moves its output VO down from VCMI by at most 0.40 V. In the short
+measurement a switch removes part of Cint and Idis drops to 0.55 of its normal value, so the swing
+stays 0.40 V and the longest discharge ends 2.5 us before the window closes. During the discharge
+the Cs switches rest on VCMS, the chopper rests at the bias, and the NMOS sink Idis pulls charge
+out of the virtual ground until VO rises through VG. When it is off, Idis is steered into VCMS,
+which sits at VG's level. Each sink part stands on rhigh units that drop about 0.35 V, so the
+resistors' thermal noise sets its current noise, and the sink gate is fed through a 0.6 kHz
+low-pass, so the flicker noise of the reference chain near the slot rate does not reach it. The
+sink gate needs about 2 ms to settle after power-up.
 
 The integrator's reference comes from two decoupled taps at the same voltage, each 60 uA into one
 12.6 kOhm rppd unit with 10 pF, so that a kick recovers in well under a microsecond. VCMI feeds only
-the OTA's positive input and the comparator, and no switch touches it. VCMS takes the charge of the
-Cs and Cp switches, up to about 3 mV on 10 pF at full scale in every bias half. The comparator
-compares VO with VCMI, so a disturbance of VCMI is common to both of its inputs. Its preamp has two
-differential stages with at least 42 dB at 3 MHz ahead of the inverter gain stage, because an
-inverter's threshold follows half of VDD and the preamp must make that ripple small against the trip
-point.
+the OTA's positive input, and no switch touches it. VCMS takes the charge of the Cs switches and
+the parked Idis. The mirror and cascode gates of the PMOS sources are tied to VDD by 5 pF each, so
+that a supply edge does not put a current spike into the taps.
+
+The comparator compares VO with VG, the summing node, not with VCMI. VO - VG is the charge on Cint
+over Cint, so a movement of VCMI, which the OTA passes to VG and VO together, reaches the comparator
+only through the small capacitance of VG to ground, while VO - VCMI would carry a spike at every
+supply edge for as long as the OTA takes to follow. Because the comparator's input device sits on
+VG, every node under it must be quiet: its bias copies take their gate through a 2 us low-pass and
+its PMOS bias gates are tied to VDD. Its preamp has two differential stages with at least 42 dB at
+3 MHz ahead of the inverter gain stage, because an inverter's threshold follows half of VDD and the
+preamp must make that ripple small against the trip point.
 
 The trip latch is cleared while the discharge window is closed or RST_N is low, and the trip sets
 it. DOUT and the Idis steering signal are the window AND RST_N AND NOT tripped, from fixed gates, so
@@ -175,7 +190,7 @@ fe_amp      two-stage Miller amplifier, folded-cascode first stage              
 frontend    chopper, fe_amp, rppd tap string, gain switches, VCM decoupling;
             the drawn block                                                      (above)
 integrator  folded-cascode OTA (int_ota), Cs, Cp, Cint in two parts, switches    0.35 mA
-discharge   IREF mirror, bias currents, cascoded Idis with steering and short
+discharge   IREF mirror, bias currents, degenerated Idis with steering and short
             switches, VCMI and VCMS                                              0.1 mA
 comparator  two-stage differential preamp, inverter stage, trip latch, driver   0.15 mA
 phasegen    CLK multiplexer, non-overlap delays, drivers                        switching only
@@ -190,45 +205,51 @@ only feedback amplifiers are fe_amp and the integrator's OTA.
 Budgets
 -------
 
-Conversion, gain 51, Cs = 0.25 pF, Cp = 50 fF:
+Conversion, gain 51, Cs = 0.25 pF, Cp = 64 fF, VCM = 0.60 V:
 
-======================================= ========= =========
-Quantity                                Normal    Short
-======================================= ========= =========
-transfers                               48        8
-charge per mV of input                  0.61 pC   0.10 pC
-Idis                                    75 nA     37.5 nA
-k                                       8.2 us/mV 2.72 us/mV
-pedestal time                           26 us     8.5 us
-discharge time over +/-2.5 mV           5 to 46 us 1.7 to 15.4 us
-window                                  64 us     18 us
-Cint                                    8.64 pF   1.44 pF
-ramp slope                              8.7 mV/us 26 mV/us
-one 10 ns count                         1.2 uV    3.7 uV
-======================================= ========= =========
+======================================= ========== =============
+Quantity                                Normal     Short
+======================================= ========== =============
+transfers                               48         8
+charge per mV of input                  0.61 pC    0.10 pC
+pedestal, Cp times VCM                  38.6 fC    38.6 fC
+                                        a transfer a transfer
+Idis                                    75.8 nA    41.7 nA
+k                                       8.1 us/mV  2.45 us/mV
+pedestal time                           24.4 us    7.4 us
+discharge time over +/-2.5 mV           4.2 to     1.3 to
+                                        44.6 us    13.5 us
+window                                  64 us      18 us
+Cint                                    8.64 pF    1.44 pF
+ramp slope                              8.8 mV/us  29 mV/us
+one 10 ns count                         1.24 uV    4.1 uV
+======================================= ========== =============
 
-Gain 13 moves the same charge at +/-10 mV as gain 51 at +/-2.5 mV. VO stays at or above 0.40 V, 50
-mV above the slow-corner floor of the OTA's output cascode.
+Gain 13 moves the same charge at +/-10 mV as gain 51 at +/-2.5 mV. VO falls by at most 0.39 V from
+VCMI, which follows the rppd corner (0.82 V slow, 0.69 V fast), so VO reaches 0.30 V at the fast
+corner, where the OTA's output devices need least. The longest short
+discharge, 13.5 us, grows by 10 % at the wcs capacitor corner and still ends 3 us before the window
+closes. The shortest, 1.3 us at -2.5 mV, keeps its share of the pedestal over the capacitor corners.
 
-The noise of a reading weighs the three slots by 1 (input), Vx/Vref (reference) and 1 - Vx/Vref
-(offset). At +2.5 mV that is 1, 1.25 and -0.25 (rss 1.62), but at -2.5 mV it is 1, -1.25 and 2.25
-(rss 2.76), so the worst input is the most negative one. The noise row is evaluated at 0, +/-1,
-+/-2 and +/-2.5 mV and the worst is reported. With the 10 kOhm source alone costing 2.9 uV in the
-input slot (noise bandwidth 2.0 MHz), the 5 uV row at -2.5 mV leaves about 4.1 uV for the sources
-that act in every slot, which asks for about 2 nV/rtHz from the whole front end (amplifier, string,
-gain switch and chopper switches) together with kT/C of Cs and Cp, the integrator, Idis, two
-comparator trips and the 100 MHz count. The front end is sized for the lowest density that fits the
-current budget, and the model's figure decides the row. The 3 uV stretch row is out of reach for
-this architecture, because the folded noise of the 10 kOhm source in the input slot alone is 2.7 uV
-at the lowest bandwidth that settles.
+The noise of a reading weighs the three slots by 1 (input), -Vx/Vref (reference) and Vx/Vref - 1
+(offset). At +2.5 mV that is 1, -1.25 and 0.25 (rss 1.62), but at -2.5 mV it is 1, 1.25 and -2.25
+(rss 2.76), so the worst input is the most negative one. The weights add up to zero, so whatever
+is common to the three slots cancels. The noise row is evaluated at 0, +/-1, +/-2 and +/-2.5 mV
+and the worst is reported by the model. The 10 kOhm source counts in the input slot alone. The
+front end (amplifier, string, gain switch and chopper switches), kT/C of Cs and Cp, Idis, three
+comparator trips and the 100 MHz count act in every slot. Idis's noise near the slot rate does not
+cancel, which is why the sink is degenerated by resistors and its gate filtered. The 3 uV stretch
+row is out of reach for this architecture, because the folded noise of the 10 kOhm source in the
+input slot alone is about 2.5 uV at the lowest bandwidth that settles.
 
-Supply ripple moves the comparator's trip point. One microvolt of reading corresponds to about 70
-uV of trip point, because the integrator gives 0.40 V of swing for 5.6 mV of input plus pedestal. A
-reading holds three trips that fall at different ripple phases, so each trip may move by at most 70
-uV under the 50 mVpp ripple, which costs at most 2 uV of the 5 uV allowed. Ripple during the
-integration is sampled at the same phase in both halves of every clock (3 MHz is six times the
-clock), so what reaches the front-end output cancels in Cs's difference. What reaches the source
-node only in the source half does not cancel, which is why that node is kept on VQ and VCM.
+Supply ripple moves the comparator's trip point. One microvolt of reading corresponds to 70.8 uV of
+VO in either measurement. A reading holds three trips that fall at different ripple phases, and
+their weights add up to zero, so only the spread of the trip over the ripple's phase counts. At
+-2.5 mV the weights' magnitudes add up to 4.5, so a spread of s uV moves the reading by at most
+2.25 s, and a spread of 2 uV (140 uV of VO) costs at most 4.5 uV of the 5 uV allowed. Ripple during
+the integration is sampled at the same phase in both halves of every clock (3 MHz is six times
+the clock), so what reaches the front-end output cancels in Cs's difference. What reaches the
+source node only in the source half does not cancel, which is why that node is kept on VQ and VCM.
 
 Headroom at the slow corner (1.14 V, -20 C) allows about 0.20 V across the front-end tail (NMOS Vgs
 about 0.40 V at VCM = 0.60 V), a front-end output of 0.30 to 0.90 V for signal and offset, and an
@@ -243,8 +264,12 @@ CPU time is held by running every transistor bench of more than one slot in the 
 =============================== ============================ ==========================
 Bench                           Runs                         What it holds
 =============================== ============================ ==========================
-whole (quiet and rippled cycle) 3 corners                    everything, sequencer co-simulated
+whole (quiet and rippled cycle) 3 corners, and the range     everything, sequencer
+                                ends at one corner each      co-simulated
 offset (short, two slots)       30 samples at 3 corners      front end, Cs, integrator
+trip (28 discharges)            3 corners                    integrator, discharge,
+                                                             comparator
+model (block .noise runs)       3 corners                    every block
 fe_step, fe_loop, int_loop      3 corners                    blocks with their real loads
 =============================== ============================ ==========================
 

@@ -41,13 +41,14 @@ xccas cascode VSS cap_cmim w=37u l=37u
 * PMOS sources feed two thirds of the pair's current in below the cascodes, where they have
 * 0.5 V to run at a large overdrive and low noise. The 39 kOhm rppd loads carry the rest and
 * drop only about 0.3 V, which leaves the cascodes saturated at fast devices, 85 C and 1.14 V.
-* The pair runs in weak inversion for the most gm per current, and its 40 um2 gates keep
-* flicker noise small against the thermal noise.
 * The reference is the integrator's summing node VG, not VCMI, so the pair sees the voltage
 * across Cint. VCMI jumps by millivolts at every supply edge and VO follows it only after the
 * OTA's loop delay.
-xmin1 drain1n VO tail1 VSS sg13_lv_nmos w=20u l=2u ng=2
-xmin2 drain1p VG tail1 VSS sg13_lv_nmos w=20u l=2u ng=2
+* The pair is short and wide, for weak inversion in 4 um2 of gate. Its gate on VG draws tunnelling
+* current into Cint that depends on how far VO sits from VG, and 40 um2 cost 14 uV of reading at
+* -2.5 mV at the fast corner.
+xmin1 drain1n VO tail1 VSS sg13_lv_nmos w=8u l=0.5u ng=1
+xmin2 drain1p VG tail1 VSS sg13_lv_nmos w=8u l=0.5u ng=1
 xmsrc1 drain1n pbias VDD VDD sg13_lv_pmos w=6u l=4u ng=3
 xmsrc2 drain1p pbias VDD VDD sg13_lv_pmos w=6u l=4u ng=3
 xmcas1 out1n cascode drain1n VSS sg13_lv_nmos w=10u l=1u

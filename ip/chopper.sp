@@ -8,27 +8,26 @@
 * the CHOP and SEL lines (estimate 0.5 fF); the PMOS wells sit on VCM.
 
 * source select TGs, static within a slot
-* PMOS-heavy because the PMOS conducts best when cold. Select plus chop is 290 Ohm at the slow
-* corner, 90 Ohm at typical and 45 Ohm at the fast corner.
-* The VIN select is narrower. The gate leakage of an ON PMOS (about 9 pA/um when hot) flows
-* through the thermopile and offsets the input slot alone, and the 10 kOhm source hides the
-* higher resistance.
-xsin_n VIN sel_in_t src VSS sg13_lv_nmos w=40u l=0.13u ng=4
+* PMOS-heavy because the PMOS conducts best when cold. The VIN select is narrower. The gate
+* leakage of an ON PMOS (about 8 pA/um when hot) flows through the thermopile and offsets the
+* input slot alone, and the 10 kOhm source hides the higher resistance. Its NMOS is narrower
+* still, because its gate current into the source node follows VQ.
+xsin_n VIN sel_in_t src VSS sg13_lv_nmos w=10u l=0.13u ng=1
 xsin_p VIN sel_in_b src VCM sg13_lv_pmos w=40u l=0.13u ng=4
 xsref_n VREF sel_ref_t src VSS sg13_lv_nmos w=40u l=0.13u ng=4
 xsref_p VREF sel_ref_b src VCM sg13_lv_pmos w=160u l=0.13u ng=16
 xscm_n VCM sel_cm_t src VSS sg13_lv_nmos w=40u l=0.13u ng=4
 xscm_p VCM sel_cm_b src VCM sg13_lv_pmos w=160u l=0.13u ng=16
 
-* gate-current balance on the source node, NMOS gate on VQ
-* The ON PMOS switches draw gate tunnelling current out of the source node, about 8 pA/um when hot,
-* and through the thermopile's 10 kOhm that reads as an offset of the input slot alone. This
-* channel returns about 6 pA/um into the node and cancels most of it at every corner.
-xbal src VQ src VSS sg13_lv_nmos w=70u l=0.13u ng=7
+* source node capacitor, 4.5 pF
+* It filters the thermopile's noise ahead of the chopper, where the signal does not switch.
+* A larger value slows the recovery from the chop switches' charge, which the step settling sees.
+xcsrc src VSS cap_cmim w=55u l=55u
 
 * chop TG, source to AMP_P
 * Chop and bias TGs mirror each other, so the charge of the one turning off feeds the one turning
-* on. The N:P ratio of 0.8 nulls the net charge into AMP_P at typical (within 1 mV at the corners).
+* on. At zero input the edge into the source half still leaves about +12 fC on the source node
+* and AMP_P (2 mV at typical), which decays through the thermopile in about 80 ns.
 xchop_n src chop_t AMP_P VSS sg13_lv_nmos w=80u l=0.13u ng=8
 xchop_p src chop_b AMP_P VCM sg13_lv_pmos w=100u l=0.13u ng=10
 

@@ -13,3 +13,7 @@ gate turning off hands its charge to the one turning on and the N and P overlaps
 width ratio of 0.8 nulls the net charge into AMP_P at typical. With a ratio of 1 the kick was
 +8 mV and the output overshot by 14 %; with 0.7 it was -4.5 mV and settling took 716 ns instead
 of 600 ns.
+
+With 4.5 pF on the source node the remaining charge decays through the thermopile in about 80 ns
+instead of 25 ns, so it no longer speeds the step at the slow corners. fe-source-cap.md records
+why it is not compensated.

@@ -16,3 +16,6 @@ with a PMOS current-source load keeps the incremental gain within these limits o
 | typical | -0.05 % | +0.05 % | -0.19 % | -0.64 % |
 | slow | -0.06 % | +0.03 % | -0.15 % | -0.57 % |
 | fast | -0.08 % | +0.11 % | -0.36 % | -1.19 % |
+
+The output stage now runs at 230 uA with a 200 Ohm source resistor. The static transfer at
+-2.5 mV is in fe-output-linearity.md.

@@ -16,3 +16,8 @@ small against the rppd.
 The folded-cascode amplifier that replaced the Miller stage (see fe-supply-ripple.md) holds 73 to
 81 degrees at gain 13 with the gain-51 capacitor alone, helped by the zero of its nulling
 resistor, so the branch and fe_amp's G13 port were removed.
+
+The reworked gain-51 loop has its second pole near four times its crossover, from 56 pF that
+the frontend switches onto OUT with the existing gain drivers (fe-noise-rework.md). fe_amp still
+has no G13 port. Gain 13 keeps the amplifier's own 10 pF and has 89 to 97 degrees (fe_loop,
+schematic, 2026-12-22).

@@ -44,3 +44,8 @@ path (about 9 pA/um of width when hot), which flows through the thermopile. The 
 now 40 um instead of 160 um, which took the fast-corner figure down from about 20 uV. The chop
 PMOS remains the largest term, and the remaining 0.06 % part that grows with the signal comes from
 the amplifier's slow settling seen through the pair's capacitance.
+
+The noise rework widened the input pair and moved the cascodes' wells onto their sources. With
+four times the gate capacitance on pb1 and pb2 the figure at 3 MHz is 0.0022, 0.0028 and 0.0013
+at typical, slow and fast (schematic, 2026-12-22), see fe-pair-area.md. The gate-current return
+on VQ has been replaced, see fe-tunnelling-return.md.

@@ -80,8 +80,22 @@ from a stiff source with the fe_step load, a design-time run kept out of the pro
 | string unit 8u wide | every slot 0.96 uV at fast, static transfer bent by 4.6 uV at fast |
 | Miller 17 pF with 70 pF switched | every slot 0.96 uV at fast, fe_step 834 ns at slow and 85 C |
 
+## Whole circuit
+
+whole at slow and fast (schematic, 2026-12-22) reads -0.37 and -1.53 uV for 1.000 mV, a ripple
+shift of 4.18 and 1.04 uV, and 1.95 and 2.31 mA. At typical the run stopped at 117.86 us, at the
+input slot's trip in the quiet cycle, with "timestep too small". A copy of the deck with a charge
+tolerance of 1e-15 C ran through and read -2.05 uV, a ripple shift of 3.66 uV and 2.14 mA.
+
+The ripple shift grew (0.80, 2.12 and 0.44 uV before), although the front end's own error fell.
+Chopping 1 mV through 10 kOhm with the integrator held in reset, the sampled source-minus-bias
+output moves under the ripple by about -1.4 uV at the input at typical (still settling after
+46 us), against -3.0 uV before the rework. The rest of the shift arises after the front end.
+The trip point at the phases where the three trips fall is the likely source, which the larger
+front-end error used to offset in part. That was not checked.
+
 ## Not run
 
-The error model and the weighted noise row, the offset bench's 30-sample run at each corner,
-whole at slow and fast, and fe_step and fe_loop at the other crossings (fast process cold, and
-passives against transistors).
+The error model and the weighted noise row, the offset bench's 30-sample run at each corner
+(three samples at typical and fast were run), a sweep of the ripple phase, and fe_step and
+fe_loop at the other crossings (fast process cold, and passives against transistors).

@@ -63,7 +63,7 @@ xpb1 pb1 pb1 VDD VDD sg13_lv_pmos w=17.4u l=3u ng=2
 xdb1 VDD pb1 VDD VDD sg13_lv_pmos w=800u l=10u ng=80
 
 * cascode gate, a replica of pb1 less 0.24 V
-* The drop tracks the sources' overdrive, which a lone diode did not do when hot: at 1.14 V and
+* The drop tracks the sources' overdrive, which a lone diode did not do when hot. At 1.14 V and
 * 85 C it left the cascodes in triode.
 xsb2 sk2 nsink VSS VSS sg13_lv_nmos w=4.5u l=1u ng=1
 xsc2 pb2 VCM sk2 VSS sg13_lv_nmos w=4.5u l=1u ng=1

@@ -6,7 +6,7 @@
 
 .param vdd=1.2
 .param ripple=0
-.param shrt=1 charge=60f
+.param shrt=1 charge=120f
 .options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 
 * supply with 50 mVpp of 3 MHz square ripple
@@ -64,16 +64,16 @@ set numdgt=12
 echo "mode step ripple width slope extra" > trip.txt
 let mode = 0
 
-* short then normal measurement: Cint 1.44 or 8.64 pF, Idis 41.7 or 75.8 nA
+* short then normal measurement: Cint 2.88 or 17.28 pF, Idis 83.3 or 151.4 nA
 repeat 2
   if mode = 0
     alterparam shrt = 1
-    let base = 60f
-    let unit = 41.7n * 333.33n / 12
+    let base = 120f
+    let unit = 83.3n * 333.33n / 12
   else
     alterparam shrt = 0
-    let base = 120f
-    let unit = 75.8n * 333.33n / 12
+    let base = 240f
+    let unit = 151.4n * 333.33n / 12
   end
   let run = 0
 

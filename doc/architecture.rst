@@ -51,16 +51,22 @@ signal path follows VDD and the output does not ride on the supply ripple at hig
 feedback is one rppd string from the output to VCM with two taps, and a transmission gate chosen by
 the registered GAIN13 connects the inverting input to the tap for gain 51 or gain 13. The taps carry
 no current, so the switch resistance does not enter the gain, but its noise does, so the gain
-switches are wide. At gain 51 the loop settles to 0.05 % in about 0.56 us, and in 0.6 us at the slow
-process hot (85 C, 1.14 V) (fe_step on the schematic), where the input pair's transconductance is
-lowest and the MIM Miller capacitor largest. Its phase margin is near 86 degrees, above the 70 to 75
-degrees that a faster-settling design would choose, because one Miller capacitor with a nulling
-resistor then also holds the gain-13 range, where the feedback factor is four times larger, above 70
-degrees.
+switches are wide. The input pair runs at 1.37 mA for 15 mS, the string's lower leg is 98 Ohm, and
+a 4.5 pF capacitor on the chopper's source node filters the thermopile ahead of the chopper, all
+for noise. At gain 51 a 56 pF capacitor is switched onto the output, which places the second pole
+near four times the crossover, so the loop is close to critically damped and settles to 0.05 % in
+about five time constants of its crossover instead of 7.6 for one pole. That settling is spent on a
+lower bandwidth and so on less noise. At gain 13 the feedback factor is four times larger and the
+capacitor is switched off. The loop settles in 0.60 us at typical and 0.79 us at the slow process
+hot (85 C, 1.14 V), where the pair's transconductance is lowest and the MIM capacitors largest
+(fe_step on the schematic). Its phase margin is 75 to 77 degrees at gain 51 and 89 to 97 degrees at
+gain 13.
 
 The ON PMOS switches on the source path draw gate tunnelling current out of the source node, about
-8 pA/um when hot, which the 10 kOhm thermopile turns into an offset of the input slot alone. An
-NMOS channel on the source node with its gate on VQ returns a matching current.
+8 pA/um when hot, which the 10 kOhm thermopile turns into an offset of the input slot alone. An NMOS
+on the amplifier's positive input returns a matching current. Its gate sits 0.33 V above VCM, from
+an IBIAS mirror into rppd, so the return does not follow the supply, while the switches' current
+depends only on their fixed voltage across the oxide.
 
 The string's current returns through VCM. Its signal part changes between the halves of a clock and
 would move a weak VCM, so the VCM pad needs at least 100 nF to VSS outside the IP. The thermopile
@@ -68,7 +74,7 @@ and the reference both float on VCM (the thermopile's negative terminal is on VC
 generated as VCM plus 2.000 mV or 8.000 mV), so what movement of VCM remains is common to the source
 and the bias halves of all three slots and cancels in the reading.
 
-Cs has its left plate on the front-end output at all times. Its right plate goes to VCMS while the
+Cs (0.5 pF) has its left plate on the front-end output at all times. Its right plate goes to VCMS while the
 input is at the bias and to the integrator's virtual ground while the input is at the source. Each
 clock therefore moves Cs * G * (Vsource - Vbias) into Cint, whichever half of the clock holds the
 source. A "+" clock holds the source in the high half of CLK and a "-" clock in the low half, and
@@ -80,14 +86,19 @@ before the source. At the boundary from "-" to "+" the input stays at the source
 that clock transfers no charge. The extra clock of the last group makes up for it, so half the
 transfers of a slot come on each clock edge: 48 in the normal measurement and 8 in the short one.
 
-The pedestal capacitor Cp (64 fF) has its right plate on Cs's right plate. Its left plate is at
-VSS in the bias half and at VCM in the source half, so every transfer adds a fixed 38.6 fC. That
+Cs, Cp and Cint are scaled together, and their size is set by noise and by stray charge rather
+than by the swing. kT/C of Cs and Cp, the sink's noise and every charge that leaks or couples into
+VG count against the signal charge, so doubling all three from 0.25 pF took those shares down by
+the square root of two or by half at the same swing.
+
+The pedestal capacitor Cp (128 fF) has its right plate on Cs's right plate. Its left plate is at
+VSS in the bias half and at VCM in the source half, so every transfer adds a fixed 77 fC. That
 makes every discharge time positive across both ranges and both signs, and it enters Toff, Tref
 and Tx alike. The pedestal is 1.21 times the charge of -2.5 mV at gain 51. Because Cp and Cs are
 MIM capacitors of the same corner and VCM comes from the chip, that ratio holds over the corners,
 while a pedestal taken from the rppd taps would move by 12 % with the resistor corner and would
 either uncover -2.5 mV or overfill the short window at +2.5 mV. Each transfer also adds
-(Cs + Cp)(VCMS - VG), which the tap matching and the OTA offset keep within about 2 fC (3 sigma).
+(Cs + Cp)(VCMS - VG), which the tap matching and the OTA offset keep within about 5 fC (3 sigma).
 
 The integrator is an SC integrator around a folded-cascode OTA with an NMOS input at VCMI (about
 0.76 V). A positive input moves its output VO down from VCMI by at most 0.40 V. In the short
@@ -186,7 +197,7 @@ Block       Contents                                                            
 =========== ===================================================================== ===============
 inprot      pad ESD diodes, VQ filter and its clamp diode                         leakage only
 chopper     source select and chop transmission gates, local inverters on VQ     switching only
-fe_amp      two-stage Miller amplifier, folded-cascode first stage               up to 1.6 mA
+fe_amp      two-stage Miller amplifier, folded-cascode first stage               up to 1.9 mA
 frontend    chopper, fe_amp, rppd tap string, gain switches, VCM decoupling;
             the drawn block                                                      (above)
 integrator  folded-cascode OTA (int_ota), Cs, Cp, Cint in two parts, switches    0.35 mA
@@ -205,22 +216,22 @@ only feedback amplifiers are fe_amp and the integrator's OTA.
 Budgets
 -------
 
-Conversion, gain 51, Cs = 0.25 pF, Cp = 64 fF, VCM = 0.60 V:
+Conversion, gain 51, Cs = 0.5 pF, Cp = 128 fF, VCM = 0.60 V:
 
 ======================================= ========== =============
 Quantity                                Normal     Short
 ======================================= ========== =============
 transfers                               48         8
-charge per mV of input                  0.61 pC    0.10 pC
-pedestal, Cp times VCM                  38.6 fC    38.6 fC
+charge per mV of input                  1.22 pC    0.20 pC
+pedestal, Cp times VCM                  77 fC      77 fC
                                         a transfer a transfer
-Idis                                    75.8 nA    41.7 nA
+Idis                                    151 nA     83 nA
 k                                       8.1 us/mV  2.45 us/mV
 pedestal time                           24.4 us    7.4 us
 discharge time over +/-2.5 mV           4.2 to     1.3 to
                                         44.6 us    13.5 us
 window                                  64 us      18 us
-Cint                                    8.64 pF    1.44 pF
+Cint                                    17.28 pF   2.88 pF
 ramp slope                              8.8 mV/us  29 mV/us
 one 10 ns count                         1.24 uV    4.1 uV
 ======================================= ========== =============
@@ -255,9 +266,10 @@ Headroom at the slow corner (1.14 V, -20 C) allows about 0.20 V across the front
 about 0.40 V at VCM = 0.60 V), a front-end output of 0.30 to 0.90 V for signal and offset, and an
 integrator output of 0.35 to 0.84 V. A PMOS input pair does not fit at VCM = 0.60 V.
 
-The whole circuit draws 1.73 mA at typical against the 2.5 mA allowed (whole bench, schematic, mean
-over the quiet cycle). The block figures above are budgets, and the discharge block's own share grew
-to about 0.13 mA with its two 60 uA taps.
+The whole circuit draws about 2.14 mA at typical against the 2.5 mA allowed (whole bench on the
+schematic, mean over the quiet cycle), most of it in the front end's 1.37 mA tail and 0.78 mA of
+PMOS sources. The block figures above are budgets, and the discharge block's own share is about
+0.13 mA with its two 60 uA taps.
 
 CPU time is held by running every transistor bench of more than one slot in the short measurement.
 

@@ -51,11 +51,11 @@ xri VCMI VSS VSS rppd w=2u l=97u b=0
 xci VCMI VSS cap_cmim w=82u l=82u
 
 * VCMS tap, 60 uA into one resistor unit, 10 pF, about 0.15 us
-* The unit is 0.12 % longer than the VCMI units, so that VCMS equals VCMI while the
-* parked Idis draws 75 nA from it during the integration.
+* The unit is 0.25 % longer than the VCMI units, so that VCMS equals VCMI while the
+* parked Idis draws 151 nA from it during the integration.
 xmts0 taps pmaster VDD VDD sg13_lv_pmos w=240u l=1u ng=24
 xmts1 VCMS pcas taps VDD sg13_lv_pmos w=240u l=0.5u ng=24
-xrs VCMS VSS VSS rppd w=2u l=97.12u b=0
+xrs VCMS VSS VSS rppd w=2u l=97.24u b=0
 xcs VCMS VSS cap_cmim w=82u l=82u
 
 * Idis chain, 750 nA into 20 diode units
@@ -72,14 +72,14 @@ xrf2 fmid sgate VSS rhigh w=0.5u l=74u b=29
 xcf1 sgate VSS cap_cmim w=80u l=80u
 xcf2 sgate VSS cap_cmim w=80u l=80u
 
-* sink parts, 41.7 and 34.1 nA
+* sink parts, 83 and 68 nA
 * The first part alone discharges the short measurement. At 0.55 of the whole rather than half,
-* the longest short discharge stays 2.5 us inside its 18 us window at the slow capacitor corner.
-* Resistor units under each sink, 18 and 22 against one under the 20-unit diode, set the ratio.
+* the longest short discharge stays 3 us inside its 18 us window at the slow capacitor corner.
+* Resistor units under each sink, 9 and 11 against one under the 20-unit diode, set the ratio.
 * They drop about 0.35 V, so their thermal noise, not the MOS noise, sets the current noise, and
-* they give the sink gigaohms without a cascode.
-xmh1 sink sgate s1_0 VSS sg13_lv_nmos w=0.5u l=50u ng=1
-xmh2 half2 sgate s2_0 VSS sg13_lv_nmos w=0.5u l=50u ng=1
+* they give the sink gigaohms without a cascode. The sinks are two diode units wide.
+xmh1 sink sgate s1_0 VSS sg13_lv_nmos w=1u l=50u ng=2
+xmh2 half2 sgate s2_0 VSS sg13_lv_nmos w=1u l=50u ng=2
 xr1_0 s1_0 s1_1 VSS rhigh w=0.5u l=36u b=3
 xr1_1 s1_1 s1_2 VSS rhigh w=0.5u l=36u b=3
 xr1_2 s1_2 s1_3 VSS rhigh w=0.5u l=36u b=3
@@ -88,16 +88,7 @@ xr1_4 s1_4 s1_5 VSS rhigh w=0.5u l=36u b=3
 xr1_5 s1_5 s1_6 VSS rhigh w=0.5u l=36u b=3
 xr1_6 s1_6 s1_7 VSS rhigh w=0.5u l=36u b=3
 xr1_7 s1_7 s1_8 VSS rhigh w=0.5u l=36u b=3
-xr1_8 s1_8 s1_9 VSS rhigh w=0.5u l=36u b=3
-xr1_9 s1_9 s1_10 VSS rhigh w=0.5u l=36u b=3
-xr1_10 s1_10 s1_11 VSS rhigh w=0.5u l=36u b=3
-xr1_11 s1_11 s1_12 VSS rhigh w=0.5u l=36u b=3
-xr1_12 s1_12 s1_13 VSS rhigh w=0.5u l=36u b=3
-xr1_13 s1_13 s1_14 VSS rhigh w=0.5u l=36u b=3
-xr1_14 s1_14 s1_15 VSS rhigh w=0.5u l=36u b=3
-xr1_15 s1_15 s1_16 VSS rhigh w=0.5u l=36u b=3
-xr1_16 s1_16 s1_17 VSS rhigh w=0.5u l=36u b=3
-xr1_17 s1_17 VSS VSS rhigh w=0.5u l=36u b=3
+xr1_8 s1_8 VSS VSS rhigh w=0.5u l=36u b=3
 xr2_0 s2_0 s2_1 VSS rhigh w=0.5u l=36u b=3
 xr2_1 s2_1 s2_2 VSS rhigh w=0.5u l=36u b=3
 xr2_2 s2_2 s2_3 VSS rhigh w=0.5u l=36u b=3
@@ -108,18 +99,7 @@ xr2_6 s2_6 s2_7 VSS rhigh w=0.5u l=36u b=3
 xr2_7 s2_7 s2_8 VSS rhigh w=0.5u l=36u b=3
 xr2_8 s2_8 s2_9 VSS rhigh w=0.5u l=36u b=3
 xr2_9 s2_9 s2_10 VSS rhigh w=0.5u l=36u b=3
-xr2_10 s2_10 s2_11 VSS rhigh w=0.5u l=36u b=3
-xr2_11 s2_11 s2_12 VSS rhigh w=0.5u l=36u b=3
-xr2_12 s2_12 s2_13 VSS rhigh w=0.5u l=36u b=3
-xr2_13 s2_13 s2_14 VSS rhigh w=0.5u l=36u b=3
-xr2_14 s2_14 s2_15 VSS rhigh w=0.5u l=36u b=3
-xr2_15 s2_15 s2_16 VSS rhigh w=0.5u l=36u b=3
-xr2_16 s2_16 s2_17 VSS rhigh w=0.5u l=36u b=3
-xr2_17 s2_17 s2_18 VSS rhigh w=0.5u l=36u b=3
-xr2_18 s2_18 s2_19 VSS rhigh w=0.5u l=36u b=3
-xr2_19 s2_19 s2_20 VSS rhigh w=0.5u l=36u b=3
-xr2_20 s2_20 s2_21 VSS rhigh w=0.5u l=36u b=3
-xr2_21 s2_21 VSS VSS rhigh w=0.5u l=36u b=3
+xr2_10 s2_10 VSS VSS rhigh w=0.5u l=36u b=3
 
 * quiet rail for the steering drivers and the switch n-wells, 0.7 us
 xrq VDD vqd VSS rhigh w=0.5u l=37u b=1

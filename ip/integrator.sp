@@ -9,15 +9,17 @@ xota VCMI VG VO IBIAS VDD VSS int_ota
 * output load, 3 pF, sets the loop crossover near 6.5 MHz for 75 degrees
 xcl VO VSS cap_cmim w=45u l=45u
 
-* sampling capacitors, 0.25 pF and 64 fF
+* sampling capacitors, 0.5 pF and 128 fF
 * Top plates on the right-plate node, bottom plates on the driven nodes.
-xcs rp IN cap_cmim w=12.86u l=12.86u
-xcp rp cpl cap_cmim w=6.5u l=6.5u
+xcs rp IN cap_cmim w=18.2u l=18.2u
+xcp rp cpl cap_cmim w=9.2u l=9.2u
 
-* integrating capacitors, 1.44 pF fixed and 7.2 pF switched, bottom plates on VO
-* 8 or 48 transfers of up to 70 fC give 0.40 V of swing.
-xci1 VG VO cap_cmim w=30.98u l=30.98u
-xci2 cx VO cap_cmim w=69.28u l=69.28u
+* integrating capacitors, 2.88 pF fixed and 14.4 pF switched, bottom plates on VO
+* 8 or 48 transfers of up to 140 fC give 0.40 V of swing. The charge is twice what the signal
+* needs, because kT/C, the sink's noise and every charge that leaks or couples into VG count
+* against it.
+xci1 VG VO cap_cmim w=43.8u l=43.8u
+xci2 cx VO cap_cmim w=97.98u l=97.98u
 
 * quiet rail for the switch drivers and the switch n-wells, 0.7 us
 * Every switch on VG stands off with its gate and its n-well on this rail, so the supply
@@ -42,7 +44,7 @@ xscpp cpl chop_b VCM vql sg13_lv_pmos w=0.5u l=0.13u ng=1
 xsrst VG rst_b VO vql sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * short measurement, switched part of Cint to VG or VO
-* The VG side settles the 7.15 pF in about 10 ns. The VO side only holds
+* The VG side settles the 14.4 pF in about 20 ns. The VO side only holds
 * the free plate at VO, so it may be weak.
 xsshv cx shrt_q VG vql sg13_lv_pmos w=0.6u l=0.13u ng=1
 xssop cx shrt_b VO vql sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -10,11 +10,11 @@ VCM = 0.6
 # normal measurement at gain 51, from the architecture's conversion budget: value and tolerance
 BUDGET = {
     "transfers": (48, 0.0),
-    "cs": (0.25e-12, 0.15),
-    "cp": (64e-15, 0.15),
-    "cint": (8.64e-12, 0.15),
-    "idis": (75.8e-9, 0.10),
-    "pedestal": (38.6e-15, 0.15),
+    "cs": (0.5e-12, 0.15),
+    "cp": (128.4e-15, 0.15),
+    "cint": (17.28e-12, 0.15),
+    "idis": (151.4e-9, 0.10),
+    "pedestal": (77.0e-15, 0.15),
     "gain": (51.0, 0.05),
 }
 

@@ -46,9 +46,9 @@ The model stops when one of them departs from the conversion budget of the archi
 | Quantity | Budget | Tolerance |
 |---|---|---|
 | transfers | 48 | exact |
-| Cs, Cp, Cint | 0.25 pF, 64 fF, 8.64 pF | 15 % (MIM corners are 10 %) |
-| Idis | 75.8 nA | 10 % |
-| pedestal | 38.6 fC a transfer | 15 % (Cp follows its corner) |
+| Cs, Cp, Cint | 0.5 pF, 128 fF, 17.28 pF | 15 % (MIM corners are 10 %) |
+| Idis | 151.4 nA | 10 % |
+| pedestal | 77.0 fC a transfer | 15 % (Cp follows its corner) |
 | front-end gain | 51 | 5 % |
 
 ## Equations

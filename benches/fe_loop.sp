@@ -38,7 +38,7 @@ iinj51 0 x51.inn dc 0 ac 0
 x51 vin51 vref51 vcm51 out51 chop sel_in sel_ref g13_lo ibias51 vq51 vdd 0 frontend
 * next stage and biases: integrator in reset with Cs on VG, discharge, comparator
 iref51 0 iref51 dc 5u
-xint51 out51 vg51 vo51 vcmi51 vcms51 vcm51 phs phb chop rst shrt ib_int51 vdd 0 integrator
+xint51 out51 vg51 vo51 vcmi51 vcms51 phs phb chop rst shrt ib_int51 vdd 0 integrator
 xdis51 iref51 vg51 idis_on51 shrt vcmi51 vcms51 ibias51 ib_int51 ib_cmp51 vdd 0 discharge
 xcmp51 vo51 vg51 win vdd ib_cmp51 dout51 idis_on51 vdd 0 comparator
 cdout51 dout51 0 2p
@@ -60,7 +60,7 @@ iinj13 0 x13.inn dc 0 ac 0
 x13 vin13 vref13 vcm13 out13 chop sel_in sel_ref g13_hi ibias13 vq13 vdd 0 frontend
 * next stage and biases: integrator in reset with Cs on VG, discharge, comparator
 iref13 0 iref13 dc 5u
-xint13 out13 vg13 vo13 vcmi13 vcms13 vcm13 phs phb chop rst shrt ib_int13 vdd 0 integrator
+xint13 out13 vg13 vo13 vcmi13 vcms13 phs phb chop rst shrt ib_int13 vdd 0 integrator
 xdis13 iref13 vg13 idis_on13 shrt vcmi13 vcms13 ibias13 ib_int13 ib_cmp13 vdd 0 discharge
 xcmp13 vo13 vg13 win vdd ib_cmp13 dout13 idis_on13 vdd 0 comparator
 cdout13 dout13 0 2p

@@ -65,7 +65,7 @@ rwin win_s win 1k
 xfe vin_pad vref_pad vcm_pad out chop sel_in sel_ref g13 ibias vq vdd 0 frontend
 
 * next stage and biases: integrator, discharge and comparator
-xint out vg vo vcmi vcms vcm_pad phs phb chop rst shrt ibias_int vdd 0 integrator
+xint out vg vo vcmi vcms phs phb chop rst shrt ibias_int vdd 0 integrator
 xdis iref vg idis_on shrt vcmi vcms ibias ibias_int ibias_cmp vdd 0 discharge
 xcmp vo vg win vdd ibias_cmp dout idis_on vdd 0 comparator
 cdout dout 0 2p

@@ -20,11 +20,6 @@ vphb phb 0 0
 vchop chop 0 {vdd}
 vidis_on idis_on 0 0
 
-* VCM from the chip through 1 kOhm, 100 nF at the pad
-vcm_src vcm_chip 0 dc 0.6
-rcm vcm_chip vcm 1k
-ccm vcm 0 100n
-
 * front-end output stand-in, 100 Ohm at the bias level
 vfe fe_src 0 0.6
 rfe fe_src fe_out 100
@@ -49,7 +44,7 @@ xdis iref vg idis_on shrt vcmi vcms ib_fe ib_int ib_cmp vdd 0 discharge
 * integrator, with its own OTA unbiased
 * The loop can't be cut inside the subcircuit, so its OTA is left off and adds only its
 * capacitance, and a second int_ota closes the loop through the probe at its output.
-xint fe_out vg vo vcmi vcms vcm phs phb chop rst shrt 0 vdd 0 integrator
+xint fe_out vg vo vcmi vcms phs phb chop rst shrt 0 vdd 0 integrator
 xota vcmi vg ota_out ibias vdd 0 int_ota
 vprobe vo ota_out dc 0 ac 0
 iprobe 0 vo dc 0 ac 0

@@ -14,9 +14,9 @@
 .param vdd=1.2
 * The floating 2 mV reference source stopped some samples on 'timestep too small'; 1 TOhm from
 * every node to ground and a 1 pA current tolerance let them through. A charge tolerance of
-* 1e-15 C lets through the samples that stop at the clamp diode on VQ
-* (doc/notes/top-offset-timestep.md).
-.options method=gear reltol=2e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-15
+* 1e-15 C and reltol 1e-4 let through the samples that stop at the clamp diode on VQ or at IREF
+* just after a clock edge (doc/notes/top-offset-timestep.md).
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-15
 
 * supply
 vsupply vdd 0 dc {vdd}
@@ -59,7 +59,7 @@ vrst_n rst_n 0 dc {vdd}
 * circuit under test
 xprot vin vref vcm vq vdd 0 inprot
 xfe vin vref vcm fe_out chop sel_in sel_ref g13 ib_fe vq vdd 0 frontend
-xint fe_out vg vo vcmi vcms vcm phs phb chop rst shrt ib_int vdd 0 integrator
+xint fe_out vg vo vcmi vcms phs phb chop rst shrt ib_int vdd 0 integrator
 xdis iref vg idis_on shrt vcmi vcms ib_fe ib_int ib_cmp vdd 0 discharge
 xpg clk src_hi src_lo chop phs phb vdd 0 phasegen
 xcmp vo vg win rst_n ib_cmp dout idis_on vdd 0 comparator

@@ -20,11 +20,6 @@ vripple_hold vdd vdd_rip pwl(0 {ripple/2} 100n {ripple/2} 101n 0)
 iref 0 iref dc 5u
 cpad_iref iref 0 150f
 
-* VCM from the chip through 1 kOhm, 100 nF at the pad
-vcm_src vcm_chip 0 dc 0.6
-rcm vcm_chip vcm 1k
-ccm vcm 0 100n
-
 * front-end output at its bias level
 vfe fe_src 0 dc 0.6
 rfe fe_src fe_out 100
@@ -51,7 +46,7 @@ iset 0 vg pwl(0 0 1.2u 0 1.201u {charge/0.5u} 1.7u {charge/0.5u} 1.701u 0)
 vwin_src win_s 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rwin win_s win 1k
 
-xint fe_out vg vo vcmi vcms vcm phs phb chop rst shrt ib_int vdd 0 integrator
+xint fe_out vg vo vcmi vcms phs phb chop rst shrt ib_int vdd 0 integrator
 xdis iref vg idis_on shrt vcmi vcms ib_fe ib_int ib_cmp vdd 0 discharge
 xcmp vo vg win rst_n ib_cmp dout idis_on vdd 0 comparator
 cdout dout 0 2p
@@ -64,16 +59,16 @@ set numdgt=12
 echo "mode step ripple width slope extra" > trip.txt
 let mode = 0
 
-* short then normal measurement: Cint 2.88 or 17.28 pF, Idis 83.3 or 151.4 nA
+* short then normal measurement: Cint 2.88 or 17.28 pF, Idis 94 or 156 nA
 repeat 2
   if mode = 0
     alterparam shrt = 1
-    let base = 120f
-    let unit = 83.3n * 333.33n / 12
+    let base = 135f
+    let unit = 94n * 333.33n / 12
   else
     alterparam shrt = 0
     let base = 240f
-    let unit = 151.4n * 333.33n / 12
+    let unit = 156n * 333.33n / 12
   end
   let run = 0
 

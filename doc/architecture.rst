@@ -91,25 +91,28 @@ than by the swing. kT/C of Cs and Cp, the sink's noise and every charge that lea
 VG count against the signal charge, so doubling all three from 0.25 pF took those shares down by
 the square root of two or by half at the same swing.
 
-The pedestal capacitor Cp (128 fF) has its right plate on Cs's right plate. Its left plate is at
-VSS in the bias half and at VCM in the source half, so every transfer adds a fixed 77 fC. That
-makes every discharge time positive across both ranges and both signs, and it enters Toff, Tref
-and Tx alike. The pedestal is 1.21 times the charge of -2.5 mV at gain 51. Because Cp and Cs are
-MIM capacitors of the same corner and VCM comes from the chip, that ratio holds over the corners,
-while a pedestal taken from the rppd taps would move by 12 % with the resistor corner and would
-either uncover -2.5 mV or overfill the short window at +2.5 mV. Each transfer also adds
-(Cs + Cp)(VCMS - VG), which the tap matching and the OTA offset keep within about 5 fC (3 sigma).
+The pedestal capacitor Cp (112 fF) has its right plate on Cs's right plate. Its left plate is at
+VSS in the bias half and at VCMS in the source half, so every transfer adds a fixed charge of about
+85 fC. That makes every discharge time positive across both ranges and both signs, and it enters
+Toff, Tref and Tx alike. The pedestal is about 1.3 times the charge of -2.5 mV at gain 51. VCMS is
+taken rather than VCM, because VCM carries the string's signal current through the chip's 1 kOhm,
+so a pedestal from VCM carried part of each slot's input into the next slot. VCMS follows the rppd
+corner and IREF, so the pedestal moves by about 12 % with the resistor corner. Idis comes from the
+same IREF through rhigh units, so the pedestal time moves less, and the short window is checked at
++2.5 mV with wcs passives and 85 C. Each transfer also adds (Cs + Cp)(VCMS - VG), which the tap
+matching and the OTA offset keep within about 5 fC (3 sigma).
 
 The integrator is an SC integrator around a folded-cascode OTA with an NMOS input at VCMI (about
 0.76 V). A positive input moves its output VO down from VCMI by at most 0.40 V. In the short
-measurement a switch removes part of Cint and Idis drops to 0.55 of its normal value, so the swing
+measurement a switch removes part of Cint and Idis drops to 0.6 of its normal value, so the swing
 stays 0.40 V and the longest discharge ends 2.5 us before the window closes. During the discharge
 the Cs switches rest on VCMS, the chopper rests at the bias, and the NMOS sink Idis pulls charge
 out of the virtual ground until VO rises through VG. When it is off, Idis is steered into VCMS,
-which sits at VG's level. Each sink part stands on rhigh units that drop about 0.35 V, so the
-resistors' thermal noise sets its current noise, and the sink gate is fed through a 0.6 kHz
-low-pass, so the flicker noise of the reference chain near the slot rate does not reach it. The
-sink gate needs about 2 ms to settle after power-up.
+which sits at VG's level. Each sink part is cascoded and stands on rhigh units that drop about
+0.35 V, so the resistors' thermal noise sets its current noise and VO's ramp does not modulate it.
+The sink gate is fed through a 0.6 kHz low-pass, so the flicker noise of the reference chain near
+the slot rate does not reach it. The sink gate needs about 3 ms to settle to 0.01 % after
+power-up, so the first readings after power-up must be discarded.
 
 The integrator's reference comes from two decoupled taps at the same voltage, each 60 uA into one
 12.6 kOhm rppd unit with 10 pF, so that a kick recovers in well under a microsecond. VCMI feeds only
@@ -216,31 +219,32 @@ only feedback amplifiers are fe_amp and the integrator's OTA.
 Budgets
 -------
 
-Conversion, gain 51, Cs = 0.5 pF, Cp = 128 fF, VCM = 0.60 V:
+Conversion, gain 51, Cs = 0.5 pF, Cp = 112 fF, VCMS = 0.76 V:
 
 ======================================= ========== =============
 Quantity                                Normal     Short
 ======================================= ========== =============
 transfers                               48         8
 charge per mV of input                  1.22 pC    0.20 pC
-pedestal, Cp times VCM                  77 fC      77 fC
+pedestal, Cp times VCMS                 85 fC      85 fC
                                         a transfer a transfer
-Idis                                    151 nA     83 nA
-k                                       8.1 us/mV  2.45 us/mV
-pedestal time                           24.4 us    7.4 us
-discharge time over +/-2.5 mV           4.2 to     1.3 to
-                                        44.6 us    13.5 us
+Idis                                    156 nA     94 nA
+k                                       7.85 us/mV 2.17 us/mV
+pedestal time                           26.2 us    7.2 us
+discharge time over +/-2.5 mV           6.6 to     1.8 to
+                                        45.8 us    12.7 us
 window                                  64 us      18 us
 Cint                                    17.28 pF   2.88 pF
-ramp slope                              8.8 mV/us  29 mV/us
-one 10 ns count                         1.24 uV    4.1 uV
+ramp slope                              9.0 mV/us  33 mV/us
+one 10 ns count                         1.27 uV    4.6 uV
 ======================================= ========== =============
 
 Gain 13 moves the same charge at +/-10 mV as gain 51 at +/-2.5 mV. VO falls by at most 0.39 V from
 VCMI, which follows the rppd corner (0.82 V slow, 0.69 V fast), so VO reaches 0.30 V at the fast
-corner, where the OTA's output devices need least. The longest short
-discharge, 13.5 us, grows by 10 % at the wcs capacitor corner and still ends 3 us before the window
-closes. The shortest, 1.3 us at -2.5 mV, keeps its share of the pedestal over the capacitor corners.
+corner, where the OTA's output devices need least. The longest short discharge, 12.7 us, grows
+with the wcs capacitor and resistor corners and must still end before the 18 us window closes. The
+shortest, 1.8 us at -2.5 mV, shrinks at the bcs resistor corner, where VCMS and so the pedestal are
+lowest.
 
 The noise of a reading weighs the three slots by 1 (input), -Vx/Vref (reference) and Vx/Vref - 1
 (offset). At +2.5 mV that is 1, -1.25 and 0.25 (rss 1.62), but at -2.5 mV it is 1, 1.25 and -2.25

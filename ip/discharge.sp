@@ -3,6 +3,9 @@
 .subckt discharge IREF IDIS IDIS_ON SHRT VCMI VCMS IB_FE IB_INT IB_CMP VDD VSS
 
 * IREF input, stacked diode for cascoded NMOS legs
+* 1 pF holds IREF, whose legs' drains jump with VDD through the gate ties, because with only its
+* wiring the node stopped transients on 'timestep too small' at the trip.
+xciref IREF VSS cap_cmim w=25.5u l=25.5u
 * 20 fingers of 250 nA, so the legs are whole fingers; 4 um for matching
 xmr0 nref nref VSS VSS sg13_lv_nmos w=20u l=4u ng=20
 xmr1 IREF IREF nref VSS sg13_lv_nmos w=20u l=1u ng=4
@@ -51,35 +54,43 @@ xri VCMI VSS VSS rppd w=2u l=97u b=0
 xci VCMI VSS cap_cmim w=82u l=82u
 
 * VCMS tap, 60 uA into one resistor unit, 10 pF, about 0.15 us
-* The unit is 0.25 % longer than the VCMI units, so that VCMS equals VCMI while the
-* parked Idis draws 151 nA from it during the integration.
+* The unit is 0.26 % longer than the VCMI units, so that VCMS equals VCMI while the
+* parked Idis draws 156 nA from it during the integration.
 xmts0 taps pmaster VDD VDD sg13_lv_pmos w=240u l=1u ng=24
 xmts1 VCMS pcas taps VDD sg13_lv_pmos w=240u l=0.5u ng=24
-xrs VCMS VSS VSS rppd w=2u l=97.24u b=0
+xrs VCMS VSS VSS rppd w=2u l=97.25u b=0
 xcs VCMS VSS cap_cmim w=82u l=82u
 
-* Idis chain, 750 nA into 20 diode units
+* Idis chain, 750 nA into 48 diode units
+* The 200 kOhm above the diode sets the cascode gate 0.15 V above the sink gate.
 xmpd pdis pdis VDD VDD sg13_lv_pmos w=8u l=40u ng=1
-xmpo dgate pdis VDD VDD sg13_lv_pmos w=8u l=40u ng=1
-xmd dgate dgate dsrc VSS sg13_lv_nmos w=10u l=50u ng=20
+xmpo dtop pdis VDD VDD sg13_lv_pmos w=8u l=40u ng=1
+xrx dtop dgate VSS rppd w=0.5u l=49u b=7
+xmd dgate dgate dsrc VSS sg13_lv_nmos w=24u l=50u ng=48
 xrd dsrc VSS VSS rhigh w=0.5u l=36u b=3
 
 * sink gate filter, 14.5 MOhm and 19 pF, 0.6 kHz
 * The chain's flicker noise near the slot rate does not cancel in the reading. The sink gate
-* takes about 1.5 ms to settle after power-up.
+* takes about 3 ms to settle to 0.01 % after power-up.
 xrf1 dgate fmid VSS rhigh w=0.5u l=74u b=29
 xrf2 fmid sgate VSS rhigh w=0.5u l=74u b=29
 xcf1 sgate VSS cap_cmim w=80u l=80u
 xcf2 sgate VSS cap_cmim w=80u l=80u
 
-* sink parts, 83 and 68 nA
-* The first part alone discharges the short measurement. At 0.55 of the whole rather than half,
-* the longest short discharge stays 3 us inside its 18 us window at the slow capacitor corner.
-* Resistor units under each sink, 9 and 11 against one under the 20-unit diode, set the ratio.
-* They drop about 0.35 V, so their thermal noise, not the MOS noise, sets the current noise, and
-* they give the sink gigaohms without a cascode. The sinks are two diode units wide.
-xmh1 sink sgate s1_0 VSS sg13_lv_nmos w=1u l=50u ng=2
-xmh2 half2 sgate s2_0 VSS sg13_lv_nmos w=1u l=50u ng=2
+* cascode gate filter, 1 MOhm and 2 pF
+xrfc dtop cgate VSS rhigh w=0.5u l=77u b=3
+xcfc cgate VSS cap_cmim w=37u l=37u
+
+* sink parts, 94 and 62 nA
+* The first part alone discharges the short measurement. At 0.6 of the whole rather than half,
+* the longest short discharge stays 3 us inside its 18 us window at the slow corner.
+* Resistor units under each sink, 8 and 12 against one under the 48-unit diode, set the ratio,
+* and the sinks have 6 and 4 units, so every unit runs at the diode's density.
+* They drop about 0.35 V, so their thermal noise, not the MOS noise, sets the current noise.
+xmh1 h1 sgate s1_0 VSS sg13_lv_nmos w=3u l=50u ng=6
+xmh1c sink cgate h1 VSS sg13_lv_nmos w=3u l=50u ng=6
+xmh2 h2 sgate s2_0 VSS sg13_lv_nmos w=2u l=50u ng=4
+xmh2c half2 cgate h2 VSS sg13_lv_nmos w=2u l=50u ng=4
 xr1_0 s1_0 s1_1 VSS rhigh w=0.5u l=36u b=3
 xr1_1 s1_1 s1_2 VSS rhigh w=0.5u l=36u b=3
 xr1_2 s1_2 s1_3 VSS rhigh w=0.5u l=36u b=3
@@ -87,8 +98,7 @@ xr1_3 s1_3 s1_4 VSS rhigh w=0.5u l=36u b=3
 xr1_4 s1_4 s1_5 VSS rhigh w=0.5u l=36u b=3
 xr1_5 s1_5 s1_6 VSS rhigh w=0.5u l=36u b=3
 xr1_6 s1_6 s1_7 VSS rhigh w=0.5u l=36u b=3
-xr1_7 s1_7 s1_8 VSS rhigh w=0.5u l=36u b=3
-xr1_8 s1_8 VSS VSS rhigh w=0.5u l=36u b=3
+xr1_7 s1_7 VSS VSS rhigh w=0.5u l=36u b=3
 xr2_0 s2_0 s2_1 VSS rhigh w=0.5u l=36u b=3
 xr2_1 s2_1 s2_2 VSS rhigh w=0.5u l=36u b=3
 xr2_2 s2_2 s2_3 VSS rhigh w=0.5u l=36u b=3
@@ -99,7 +109,8 @@ xr2_6 s2_6 s2_7 VSS rhigh w=0.5u l=36u b=3
 xr2_7 s2_7 s2_8 VSS rhigh w=0.5u l=36u b=3
 xr2_8 s2_8 s2_9 VSS rhigh w=0.5u l=36u b=3
 xr2_9 s2_9 s2_10 VSS rhigh w=0.5u l=36u b=3
-xr2_10 s2_10 VSS VSS rhigh w=0.5u l=36u b=3
+xr2_10 s2_10 s2_11 VSS rhigh w=0.5u l=36u b=3
+xr2_11 s2_11 VSS VSS rhigh w=0.5u l=36u b=3
 
 * quiet rail for the steering drivers and the switch n-wells, 0.7 us
 xrq VDD vqd VSS rhigh w=0.5u l=37u b=1

@@ -1,6 +1,6 @@
 * Switched-capacitor integrator
 
-.subckt integrator IN VG VO VCMI VCMS VCM PHS PHB CHOP RST SHRT IBIAS VDD VSS
+.subckt integrator IN VG VO VCMI VCMS PHS PHB CHOP RST SHRT IBIAS VDD VSS
 .include int_ota.sp
 
 * amplifier, inverting input on VG
@@ -9,10 +9,10 @@ xota VCMI VG VO IBIAS VDD VSS int_ota
 * output load, 3 pF, sets the loop crossover near 6.5 MHz for 75 degrees
 xcl VO VSS cap_cmim w=45u l=45u
 
-* sampling capacitors, 0.5 pF and 128 fF
+* sampling capacitors, 0.5 pF and 112 fF
 * Top plates on the right-plate node, bottom plates on the driven nodes.
 xcs rp IN cap_cmim w=18.2u l=18.2u
-xcp rp cpl cap_cmim w=9.2u l=9.2u
+xcp rp cpl cap_cmim w=8.6u l=8.6u
 
 * integrating capacitors, 2.88 pF fixed and 14.4 pF switched, bottom plates on VO
 * 8 or 48 transfers of up to 140 fC give 0.40 V of swing. The charge is twice what the signal
@@ -33,12 +33,11 @@ xcq vql VSS cap_cmim w=45u l=45u
 xsphs rp phs_b VG vql sg13_lv_pmos w=0.5u l=0.13u ng=1
 xsphb rp phb_b VCMS vql sg13_lv_pmos w=0.5u l=0.13u ng=1
 
-* Cp left plate to VSS or VCM, minimum size
-* The pedestal is Cp times VCM, so it follows Cs over the capacitor corners, while the rppd taps
-* move by 12 % with the resistor corner.
+* Cp left plate to VSS or VCMS, minimum size
+* The pedestal takes VCMS, not VCM, because VCM carries the string's signal current through the
+* chip's 1 kOhm and would carry each slot's input into the next slot's pedestal.
 xscpn cpl chop_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xscpm cpl chop_q VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-xscpp cpl chop_b VCM vql sg13_lv_pmos w=0.5u l=0.13u ng=1
+xscpp cpl chop_b VCMS vql sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * reset, about 10 kOhm at the slow corner, a pole far above the crossover with the load on VG
 xsrst VG rst_b VO vql sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -57,8 +56,6 @@ xiphb_p phb_b PHB vql vql sg13_lv_pmos w=0.6u l=0.13u ng=1
 xiphb_n phb_b PHB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xichp_p chop_b CHOP vql vql sg13_lv_pmos w=0.6u l=0.13u ng=1
 xichp_n chop_b CHOP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-xichq_p chop_q chop_b vql vql sg13_lv_pmos w=0.6u l=0.13u ng=1
-xichq_n chop_q chop_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xirst_p rst_b RST vql vql sg13_lv_pmos w=0.6u l=0.13u ng=1
 xirst_n rst_b RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 xishr_p shrt_b SHRT vql vql sg13_lv_pmos w=0.6u l=0.13u ng=1

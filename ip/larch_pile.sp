@@ -14,7 +14,7 @@ xprot VIN VREF VCM vq VDD VSS inprot
 
 * signal path
 xfe VIN VREF VCM fe_out chop sel_in sel_ref g13 ib_fe vq VDD VSS frontend
-xint fe_out vg vo vcmi vcms VCM phs phb chop rst_int shrt ib_int VDD VSS integrator
+xint fe_out vg vo vcmi vcms phs phb chop rst_int shrt ib_int VDD VSS integrator
 xdis IREF vg idis_on shrt vcmi vcms ib_fe ib_int ib_cmp VDD VSS discharge
 xcmp vo vg win RST_N ib_cmp DOUT idis_on VDD VSS comparator
 

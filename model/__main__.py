@@ -4,7 +4,7 @@ import math
 import sys
 
 from . import ModelError, blocks, spice
-from .conversion import VCM, Conversion
+from .conversion import Conversion
 from .noise import noise_bandwidth, reading_weights, worst
 from .reading import INPUTS, SOURCES, VREF, ReadingNoise
 from .sequence import SLOTS, normal_slot
@@ -39,7 +39,7 @@ def main():
 
     # conversion budget
     conversion = Conversion(slot.transfers, capacitors["cs"], capacitors["cp"], capacitors["cint"], discharge.idis,
-                            front_end.gain, capacitors["cp"] * VCM)
+                            front_end.gain, capacitors["cp"] * discharge.vcms)
     say(f"{conversion.transfers} transfers, Cs {conversion.cs * 1e12:.3f} pF, Cp {conversion.cp * 1e15:.1f} fF, "
         f"Cint {conversion.cint * 1e12:.2f} pF, Idis {conversion.idis * 1e9:.1f} nA, front-end gain {conversion.gain:.2f}, "
         f"pedestal {conversion.pedestal * 1e15:.1f} fC a transfer")

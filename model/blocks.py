@@ -36,7 +36,7 @@ xfe vin vref vcm out chop sel_in sel_ref g13 ibias vq vdd 0 frontend
 
 * load and biases
 iref 0 iref dc 5u
-xint out vg vo vcmi vcms vcm phs phb chop rst shrt ib_int vdd 0 integrator
+xint out vg vo vcmi vcms phs phb chop rst shrt ib_int vdd 0 integrator
 xdis iref vg idis_on shrt vcmi vcms ibias ib_int ib_cmp vdd 0 discharge
 xcmp vo vg win vdd ib_cmp dout idis_on vdd 0 comparator
 cdout dout 0 2p

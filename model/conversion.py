@@ -4,17 +4,14 @@ from dataclasses import dataclass
 
 from . import ModelError
 
-# VCM at its pin, which sets the pedestal as Cp times VCM
-VCM = 0.6
-
 # normal measurement at gain 51, from the architecture's conversion budget: value and tolerance
 BUDGET = {
     "transfers": (48, 0.0),
     "cs": (0.5e-12, 0.15),
-    "cp": (128.4e-15, 0.15),
+    "cp": (112e-15, 0.15),
     "cint": (17.28e-12, 0.15),
-    "idis": (151.4e-9, 0.10),
-    "pedestal": (77.0e-15, 0.15),
+    "idis": (153e-9, 0.10),
+    "pedestal": (85e-15, 0.25),
     "gain": (51.0, 0.05),
 }
 

@@ -231,11 +231,11 @@ def budget_conversion(**changes):
 def test_conversion_matches_the_budget_table():
     conversion = budget_conversion()
     assert conversion.charge_per_volt * 1e-3 == near(1.224e-12, rel=1e-3)
-    assert conversion.seconds_per_volt * 1e-3 == near(8.085e-6, rel=1e-3)
-    assert conversion.discharge_time(0.0) == near(24.41e-6, rel=1e-3)
-    assert conversion.discharge_time(-2.5e-3) == near(4.20e-6, rel=1e-2)
-    assert conversion.discharge_time(2.5e-3) == near(44.62e-6, rel=1e-2)
-    assert conversion.slope == near(8.762e3, rel=1e-3)
+    assert conversion.seconds_per_volt * 1e-3 == near(8.0e-6, rel=1e-3)
+    assert conversion.discharge_time(0.0) == near(26.67e-6, rel=1e-3)
+    assert conversion.discharge_time(-2.5e-3) == near(6.667e-6, rel=1e-2)
+    assert conversion.discharge_time(2.5e-3) == near(46.67e-6, rel=1e-2)
+    assert conversion.slope == near(8.854e3, rel=1e-3)
     conversion.check()
 
 

@@ -39,16 +39,16 @@ decks (amplifier, string, gain switch, chopper switches, VCM network and the bia
 front end's share.
 
 The conversion comes from these runs: 48 transfers from the sequencer, Cs, Cp and Cint from the
-netlist, Idis from the sink, the front end's gain, and a pedestal of Cp times VCM (0.6 V) a transfer.
+netlist, Idis from the sink, the front end's gain, and a pedestal of Cp times VCMS a transfer.
 The model stops when one of them departs from the conversion budget of the architecture
 ("Budgets") by more than its tolerance.
 
 | Quantity | Budget | Tolerance |
 |---|---|---|
 | transfers | 48 | exact |
-| Cs, Cp, Cint | 0.5 pF, 128 fF, 17.28 pF | 15 % (MIM corners are 10 %) |
-| Idis | 151.4 nA | 10 % |
-| pedestal | 77.0 fC a transfer | 15 % (Cp follows its corner) |
+| Cs, Cp, Cint | 0.5 pF, 112 fF, 17.28 pF | 15 % (MIM corners are 10 %) |
+| Idis | 153 nA | 10 % |
+| pedestal | 85 fC a transfer | 25 % (Cp and VCMS both follow their corners) |
 | front-end gain | 51 | 5 % |
 
 ## Equations
@@ -70,7 +70,7 @@ that is common to the three slots cancels, because the three weights add up to z
 | front end | each transfer: +1 at the end of its source run, -1 at the end of the bias half before it, times the slot's weight over 48 G |
 | 10 kOhm source | the input slot's source samples only |
 | kT/C | Cs and Cp isolated twice a transfer, 2 kT (Cs + Cp) of charge a transfer, over 48 Cs G |
-| Idis | sink current integrated over each discharge, T = 48 (Cs G V + Cp VCM) / Idis, over 48 Cs G |
+| Idis | sink current integrated over each discharge, T = 48 (Cs G V + Cp VCMS) / Idis, over 48 Cs G |
 | comparator | VO-referred noise at each trip, times Cint over 48 Cs G |
 | count | two edges a pulse, (10 ns)^2 / 12 each, over the square of 48 Cs G / Idis |
 

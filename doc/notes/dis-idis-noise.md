@@ -35,3 +35,13 @@ which is why the fast figure stays higher. The model bench gave 5.26 uV in all a
 change, with 1.01 uV from Idis.
 
 The sink gate settles with a time constant of 0.28 ms, so Idis needs about 2 ms after power-up.
+
+## Cascoded and doubled sink
+
+When Cs, Cp and Cint were doubled, Idis was doubled to 156 nA (94 nA for the short measurement,
+0.6 of the whole), and the sinks were cascoded again. Without a cascode the sinks' output
+resistance let VO's ramp modulate Idis, which reads as a gain error that the calibration does
+not remove. The cascode gate sits 0.15 V above the sink gate, set by a 200 kOhm rppd above the
+48-unit diode, behind its own 1 MOhm and 2 pF filter. The sink gate now takes about 3 ms to settle
+to 0.01 % after power-up. A 1 pF capacitor on IREF stopped the trip bench's 'timestep too small'
+at the trip, where the legs' drains jump with VDD through the gate ties.

@@ -22,3 +22,12 @@ each, against 100 s with 1e-16 C. The residuals of three samples (typical 1, slo
 moved by at most 0.013 uV between reltol 2e-4 without a charge tolerance and with 1e-16 C. The
 whole bench runs at reltol 2e-4 without a charge tolerance at all three corners; its reading at
 typical moved by 0.013 uV against reltol 1e-4 with 1e-16 C.
+
+## Second occurrence
+
+After the pedestal moved to VCMS and the discharge sink was cascoded, typical samples 2 and 13 of
+the offset bench stopped again, 6 ns after a clock edge, at the clamp diode on VQ (39.0 us) and at
+IREF (8.0 us). Each of reltol 1e-4, a charge tolerance of 1e-16 C and a truncation tolerance of 3
+let both samples through, and the three gave residuals within 0.008 uV of each other (-0.37 and
+-0.75 uV). Sample 1, which ran before, moved by 0.001 uV at reltol 1e-4. The bench now runs at
+reltol 1e-4 with the charge tolerance of 1e-15 C, which costs about a quarter more time a sample.

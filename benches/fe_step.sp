@@ -8,9 +8,9 @@
 
 .param vdd=1.2
 * Tolerances for 62 uV of a 124 mV step: the figure moves by 0.1 ns from reltol 1e-5 to 2e-6.
-* At reltol 1e-6 the operating point of the kit's resistors fails and the run goes on from a wrong
-* state, and abstol 1e-14 can stop the run at the CHOP edge when hot.
-.options method=gear reltol=3e-6 abstol=1e-13 vntol=1e-8
+* Tighter than 1e-5 the operating point fails at the slow corner, and abstol 1e-14 can stop the
+* run at the CHOP edge when hot.
+.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 * supply and reference current
 vsupply vdd 0 {vdd}

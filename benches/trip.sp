@@ -7,7 +7,9 @@
 .param vdd=1.2
 .param ripple=0
 .param shrt=1 charge=120f
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
+* A 1 TOhm shunt and a 1e-15 C charge tolerance let the crossings through, which stopped on
+* 'timestep too small' at IREF during the trip.
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-15
 
 * supply with 50 mVpp of 3 MHz square ripple
 * The ripple keeps one phase against the reset, the charge and the window, as the clock keeps it

@@ -15,8 +15,9 @@
 * The floating 2 mV reference source stopped the run on 'timestep too small' at 1e-13 A; 1 TOhm
 * from every node to ground and a 1 pA current tolerance let it through. At typical the reading
 * moves by 0.013 uV between reltol 1e-4 with a 1e-16 C charge tolerance and reltol 2e-4 without
-* one (doc/notes/top-offset-timestep.md), and the run is shorter.
-.options method=gear reltol=2e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12
+* one (doc/notes/top-offset-timestep.md), and the run is shorter. A 1e-15 C charge tolerance
+* lets through +2.5 mV at the slow corner, which stopped at the clamp diode on VQ.
+.options method=gear reltol=2e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-15
 
 * supply, ripple from the second cycle on
 * The second source cancels the square wave's low level until the ripple starts.

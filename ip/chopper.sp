@@ -19,10 +19,12 @@ xsref_p VREF sel_ref_b src VCM sg13_lv_pmos w=160u l=0.13u ng=16
 xscm_n VCM sel_cm_t src VSS sg13_lv_nmos w=40u l=0.13u ng=4
 xscm_p VCM sel_cm_b src VCM sg13_lv_pmos w=160u l=0.13u ng=16
 
-* source node capacitor, 4.5 pF
+* source node capacitor, 4.5 pF to VCM
 * It filters the thermopile's noise ahead of the chopper, where the signal does not switch.
 * A larger value slows the recovery from the chop switches' charge, which the step settling sees.
-xcsrc src VSS cap_cmim w=55u l=55u
+* It returns to VCM, not VSS, because the string's current moves VCM in every source half, and
+* behind the 10 kOhm source a capacitor to VSS made the source node lag VCM by 0.5 % of the input.
+xcsrc src VCM cap_cmim w=55u l=55u
 
 * chop TG, source to AMP_P
 * Chop and bias TGs mirror each other, so the charge of the one turning off feeds the one turning

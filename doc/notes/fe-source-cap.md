@@ -29,3 +29,14 @@ fe_step's operating point fail at the slow corners, so there is none. fe_step, s
 
 The 2.2 and 3.3 pF rows are with the 10 pF stage1 capacitor of fe-gain13-peak.md, the 4.5 pF row
 with the final netlist.
+
+## Capacitor returned to VCM
+
+With the capacitor on VSS the whole circuit read -2.5 mV with an error of +14.1 uV and 1.000 mV
+with -5.6 uV at typical, a gain error of about -0.56 % in the input slot alone. The string's
+current, 51 times the input over about 5 kOhm, flows into VCM in every source half and moves the
+pin at about 0.2 mV/us against its 100 nF. The string's foot follows VCM at once, but behind the
+10 kOhm source the source node lagged it by the node's time constant of about 50 ns, about 10 uV
+at 2 mV. The reference, behind 100 Ohm, did not lag. With the capacitor returned to VCM the
+source node follows VCM through it, and the same runs read +3.1 uV at -2.5 mV and -2.5 uV at
+1.000 mV (whole, typical, schematic).

@@ -87,10 +87,4 @@ xnor1n sel_cm_t SEL_IN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xnor2n sel_cm_t SEL_REF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xim1p sel_cm_b sel_cm_t VQ VQ sg13_lv_pmos w=2u l=0.13u ng=1
 xim1n sel_cm_b sel_cm_t VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-* wire loads
-xw1 src VSS cparasitic c=10f
-xw2 AMP_P VSS cparasitic c=10f
-xw3 chop_b VSS cparasitic c=10f
-xw4 chop_t VSS cparasitic c=10f
 .ends chopper

@@ -105,15 +105,4 @@ xcc2 zero OUT cap_cmim w=61u l=61u
 * output capacitor, 10 pF
 xcl1 OUT VSS cap_cmim w=57.7u l=57.7u
 xcl2 OUT VSS cap_cmim w=57.7u l=57.7u
-
-* wire loads
-xw1 stage1 VSS cparasitic c=10f
-xw2 OUT VSS cparasitic c=20f
-xw3 tail VSS cparasitic c=10f
-xw4 fold1 VSS cparasitic c=5f
-xw5 fold2 VSS cparasitic c=5f
-xw6 nmir VSS cparasitic c=5f
-xw7 pb1 VSS cparasitic c=5f
-xw8 pb2 VSS cparasitic c=5f
-xw9 pbo VSS cparasitic c=5f
 .ends fe_amp

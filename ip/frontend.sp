@@ -116,10 +116,4 @@ xcvcm VCM VSS cap_cmim w=51.6u l=51.6u
 * The gain-13 return ratio has a peak near 250 MHz, from the feedforward through the Miller
 * capacitor. This capacitor holds it below 0.4 at every corner.
 xcinn inn VSS cap_cmim w=18u l=18u
-
-* wire loads
-xw1 inn VSS cparasitic c=10f
-xw2 OUT VSS cparasitic c=20f
-xw3 VCM VSS cparasitic c=20f
-xw4 amp_p VSS cparasitic c=5f
 .ends frontend

@@ -7,22 +7,21 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import M1, M2, M3, M4, M5, Canvas, snap  # noqa: E402
+from drawing import M1, M2, M3, M4, M5, Canvas, Term, snap  # noqa: E402
 from parts import end_term, mim_cap, mos_row, resistor, tap  # noqa: E402
 
 OUTPUT = "build/layout/frontend.gds"
 
 # Sizes as in ip/frontend.sp, ip/chopper.sp and ip/fe_amp.sp: kind, W and L (um), and the fingers drawn.
-# LVS compares W and L only, so the gate capacitors db1, db2 and dbo have fewer, wider fingers than their ng.
+# LVS compares W and L only, so the gate capacitors db1, db2, dbo and drt have fewer, wider fingers than their ng.
 MOS = {
     # source select and chop switches
-    "sin_n": ("nmos", 40, 0.13, 4),
+    "sin_n": ("nmos", 10, 0.13, 1),
     "sin_p": ("pmos", 40, 0.13, 4),
     "sref_n": ("nmos", 40, 0.13, 4),
     "sref_p": ("pmos", 160, 0.13, 16),
     "scm_n": ("nmos", 40, 0.13, 4),
     "scm_p": ("pmos", 160, 0.13, 16),
-    "bal": ("nmos", 70, 0.13, 7),
     "chop_n": ("nmos", 80, 0.13, 8),
     "chop_p": ("pmos", 100, 0.13, 10),
     "bias_n": ("nmos", 100, 0.13, 10),
@@ -62,43 +61,56 @@ MOS = {
     "ig3n": ("nmos", 1, 0.13, 1),
     "ig4p": ("pmos", 2, 0.13, 1),
     "ig4n": ("nmos", 1, 0.13, 1),
-    # gain switches
-    "g51n": ("nmos", 240, 0.13, 24),
-    "g51p": ("pmos", 240, 0.13, 24),
+    # gain switches, the gain-51 capacitor's switch and keeper
+    "g51n": ("nmos", 800, 0.13, 80),
+    "g51p": ("pmos", 800, 0.13, 80),
     "g13n": ("nmos", 40, 0.13, 4),
     "g13p": ("pmos", 40, 0.13, 4),
+    "scl": ("nmos", 100, 0.13, 10),
+    "kcl": ("nmos", 0.5, 5, 1),
     # amplifier
     "mbias": ("nmos", 9, 1, 1),
-    "tail": ("nmos", 540, 1, 60),
-    "m1": ("nmos", 250, 0.5, 25),
-    "m2": ("nmos", 250, 0.5, 25),
-    "mp1": ("pmos", 400, 2, 40),
-    "mp2": ("pmos", 400, 2, 40),
-    "mpc1": ("pmos", 200, 0.3, 20),
-    "mpc2": ("pmos", 200, 0.3, 20),
-    "mcg1": ("pmos", 640, 0.5, 64),
-    "mcg2": ("pmos", 640, 0.5, 64),
+    "tail": ("nmos", 648, 1, 72),
+    "m1": ("nmos", 500, 0.25, 50),
+    "m2": ("nmos", 500, 0.25, 50),
+    "ret": ("nmos", 64, 2, 8),
+    "mp1": ("pmos", 720, 3, 72),
+    "mp2": ("pmos", 720, 3, 72),
+    "mpc1": ("pmos", 480, 0.3, 48),
+    "mpc2": ("pmos", 480, 0.3, 48),
+    "mcg1": ("pmos", 1000, 0.5, 100),
+    "mcg2": ("pmos", 1000, 0.5, 100),
     "mn1": ("nmos", 40, 2, 4),
     "mn2": ("nmos", 40, 2, 4),
-    "mo": ("nmos", 60, 2, 6),
-    "mpl": ("pmos", 150, 1, 15),
+    "mo": ("nmos", 200, 2, 20),
+    "mpl": ("pmos", 300, 1, 30),
     "sb1": ("nmos", 9, 1, 1),
     "sc1": ("nmos", 9, 1, 1),
-    "pb1": ("pmos", 11.6, 2, 2),
-    "db1": ("pmos", 200, 10, 8),
+    "pb1": ("pmos", 17.4, 3, 2),
+    "db1": ("pmos", 800, 10, 32),
     "sb2": ("nmos", 4.5, 1, 1),
     "sc2": ("nmos", 4.5, 1, 1),
-    "pb2": ("pmos", 0.9, 2, 1),
-    "db2": ("pmos", 200, 10, 8),
+    "pb2": ("pmos", 8.7, 3, 1),
+    "db2": ("pmos", 800, 10, 32),
     "sbo": ("nmos", 4.5, 1, 1),
     "sco": ("nmos", 4.5, 1, 1),
     "pbo": ("pmos", 10, 1, 1),
-    "dbo": ("pmos", 50, 10, 2),
+    "dbo": ("pmos", 200, 10, 8),
+    "srt": ("nmos", 2.2, 1, 1),
+    "prt": ("pmos", 20, 1, 2),
+    "pcr": ("pmos", 20, 1, 2),
+    "drt": ("pmos", 50, 10, 2),
 }
+
+# Current sources: rows of mp1 and mp2 together, every second row the mirror image of the one below.
+SOURCE_ROWS = 4
+
+# Gate capacitor rows from the bottom, each a list of (device, fingers) drawn as one PCell.
+GATE_ROWS = [[("db1", 16)], [("db1", 16)], [("db2", 16)], [("db2", 16)], [("dbo", 8), ("drt", 2)]]
 
 # Feedback string of rppd units: unit W and L (um), then units from VCM to tap51, tap51 to mid2,
 # mid2 to tap13 (with the shunt in parallel), tap13 to OUT.
-STRING_UNIT = (4.0, 2.0)
+STRING_UNIT = (6.0, 2.0)
 STRING = {"tap51": 1, "mid2": 2, "tap13": 1, "shunt": 12, "out": 47}
 STRING_ROWS = 3
 
@@ -107,8 +119,15 @@ RESISTORS = {
     "rres": ("rhigh", 0.5, 74, 29),
     "rbf": ("rhigh", 0.5, 184, 9),
     "rbf2": ("rhigh", 0.5, 184, 9),
+    "rft": ("rhigh", 0.5, 184, 9),
     "rz": ("rppd", 1, 5, 0),
+    "rso": ("rppd", 10, 7.5, 0),
+    "rpb2": ("rppd", 1, 110, 0),
+    "rrt": ("rppd", 0.5, 154, 0),
 }
+
+# Long rppd drawn as equal straight segments in series, joined on Metal1 at alternate ends.
+SEGMENTS = {"rpb2": 11, "rrt": 14}
 
 # MIM capacitors: side of the schematic's square cap_cmim (um), top and bottom plate nets. Each one is
 # drawn as 2 x 2 units of half the side.
@@ -117,27 +136,41 @@ MIMS = {
     "cres_b2": (57.7, "reservoir_b", "VSS"),
     "cres_t1": (57.7, "reservoir_t", "VSS"),
     "cres_t2": (57.7, "reservoir_t", "VSS"),
+    "csrc": (55, "src", "VSS"),
     "cvcm": (51.6, "VCM", "VSS"),
-    "cbf": (57.7, "nbias", "VSS"),
-    "cbf2": (36.5, "nsink", "VSS"),
+    "cinn": (18, "inn", "VSS"),
+    "cbf": (81.6, "nbias", "VSS"),
+    "cbf2": (73, "nsink", "VSS"),
+    "cft": (57.7, "vret", "VSS"),
     "cc1": (61, "zero", "OUT"),
     "cc2": (61, "zero", "OUT"),
+    "ccx": (53.5, "zero", "OUT"),
     "cl1": (57.7, "OUT", "VSS"),
     "cl2": (57.7, "OUT", "VSS"),
+    "cl51a": (136.6, "OUT", "cl51"),
+    "cl51b": (136.6, "OUT", "cl51"),
 }
 
+# MIM banks, rows from the bottom, each row columns from the left, each column caps from the bottom.
+# The side bank stands over the string beside rres, the top bank over everything, and the bias filter
+# caps in a column of their own right of the top bank.
+SIDE_BANK = [[["csrc"], ["cvcm"], ["cinn"]], [["cres_b1"], ["cres_b2"]], [["cres_t1"], ["cres_t2"]], [["cl1"], ["cl2"]]]
+TOP_BANK = [[["cl51a"], ["cl51b"]], [["cc1"], ["cc2"], ["ccx"]]]
+BIAS_BANK = [[["cft", "cbf2", "cbf"]]]
 
-# MIM bank, columns from the left, rows from the bottom (None leaves a place empty).
-BANK = [["cres_b1", "cres_t1", None], ["cres_b2", "cres_t2", "cvcm"], ["cc1", "cl1", "cl2"], ["cc2", "cbf", "cbf2"]]
+# Top plates 3.6 um apart coupled 5.6 fF from OUT into nsink, which left a slow tail on the settling,
+# so the bias filter caps keep this gap from the output caps.
+BIAS_GAP = 10.0
 
-# Block origins and gaps (um). The gain switches follow the chopper row and the amplifier the gain
-# switches, so that a resize moves them.
+# Block origins and gaps (um). The gain switches follow the chopper row, the amplifier the gain
+# switches, the string and the side bank, so that a resize moves them.
 CHOPPER = (0, 0)
 GAIN_GAP = 6.0
 AMP_GAP = 3.0
 STRING_AT = (0, 46)
 RRES_AT = (0.5, 64)
-BANK_AT = (0, 148)
+SIDE_BANK_AT = (22.0, 62.0)
+BANK_GAP = 3.0
 PIN_X = -3.0
 
 
@@ -274,7 +307,10 @@ def draw_string(cv, x, y):
 
 
 def draw_gain(cv, x, y):
-    """Gain switches: NMOS row over a substrate tie, PMOS row in a well on VCM. y is the tie's lower edge."""
+    """Gain switches: NMOS row over a substrate tie, PMOS row in a well on VCM. y is the tie's lower edge.
+
+    The gain-51 capacitor's switch and keeper close the NMOS row.
+    """
     base = y + 1.2
     rows = {}
     left = x + 0.5
@@ -282,6 +318,13 @@ def draw_gain(cv, x, y):
         count = finger(name)[3]
         rows[name] = row(cv, [name], left, base, [gate] * count, alternate(count, tap_net, "inn"), slots=[tap_net, "inn"])
         left = rows[name].right + 1.0
+    count = finger("scl")[3]
+    rows["scl"] = row(cv, ["scl"], left + 1.0, base, ["g51_t"] * count, alternate(count, "VSS", "cl51"),
+                      slots=["VSS", "cl51"])
+
+    # The keeper's finger is too narrow for buses over it, so they lie above it and the strap below.
+    rows["kcl"] = row(cv, ["kcl"], rows["scl"].right + 1.5, base + 0.8, ["g13_t"], ["VSS", "cl51"], bottom=["g13_t"],
+                      buses="above", slots=["VSS", "cl51"])
     nmos_top = max(r.top for r in rows.values())
     pbase = nmos_top + 0.5 + 0.66
     left = x + 0.5
@@ -292,14 +335,30 @@ def draw_gain(cv, x, y):
         left = rows[name].right + 1.0
     ptop = max(r.top_edge for r in (rows["g51p"], rows["g13p"]))
     right = max(r.right for r in rows.values()) + 3.0
-    ties = {"p": tap(cv, "p", x, right, y, "VSS"), "n": tap(cv, "n", x, right, ptop + 0.5, "VCM")}
-    cv.box("NWell", x - 0.31, nmos_top + 0.5, right + 0.31, ptop + 0.5 + 0.44 + 0.31)
+    well_right = rows["g13p"].right + 3.0
+    ties = {"p": tap(cv, "p", x, right, y, "VSS"), "n": tap(cv, "n", x, well_right, ptop + 0.5, "VCM")}
+    cv.box("NWell", x - 0.31, nmos_top + 0.5, well_right + 0.31, ptop + 0.5 + 0.44 + 0.31)
 
     # join the inn buses of each row
     for first, second in (("g51n", "g13n"), ("g51p", "g13p")):
         a, b = rows[first].buses["inn"], rows[second].buses["inn"]
         cv.metal(M2, a.x1 - 0.1, a.y - a.width / 2, b.x0 + 0.1, a.y + a.width / 2, "inn")
-    return rows, ties
+
+    # switch and keeper wiring
+    scl, kcl = rows["scl"], rows["kcl"]
+    for strip, net in zip(scl.strips, scl.stripes):
+        if net == "VSS":
+            cv.metal(M1, strip - 0.08, ties["p"].y, strip + 0.08, scl.base + 0.1, net)
+    link(cv, kcl.strips[0], kcl.buses["VSS"], ties["p"], "VSS")
+    drain, turn = snap(kcl.strips[1]), snap(kcl.left - 0.4)
+    level = snap(kcl.buses["cl51"].y + 0.8)
+    bus = scl.buses["cl51"]
+    cv.hwire(M2, bus.y, bus.x1 - 0.1, turn, bus.width, "cl51")
+    cv.stack(turn, bus.y, M2, M3, "cl51")
+    cv.vwire(M3, turn, bus.y, level, 0.3, "cl51")
+    cv.hwire(M3, level, turn, drain, 0.3, "cl51")
+    link(cv, drain, kcl.buses["cl51"], Term(M3, drain, drain, level, 0.3, "cl51"))
+    return rows, ties, (turn, bus.y)
 
 
 class Channel:
@@ -346,7 +405,7 @@ def draw_chopper(cv, x, y):
     """
     tracks = ["SEL_IN", "SEL_REF", "G13", "CHOP", "sel_in_b", "sel_in_t", "sel_ref_b", "sel_ref_t",
               "sel_cm_t", "sel_cm_b", "chop_b", "chop_t", "reservoir_t", "VQ"]
-    tallest = max(finger(name)[2] for name in ("sin_n", "sref_n", "scm_n", "bal", "chop_n", "bias_n", "drv1n", "drv2n"))
+    tallest = max(finger(name)[2] for name in ("sin_n", "sref_n", "scm_n", "chop_n", "bias_n", "drv1n", "drv2n"))
     top_n = snap(y + 0.44 + 1.2 + tallest)
     jog = (top_n + 1.05, top_n + 1.65)
     channel = Channel(cv, top_n + 2.35, tracks)
@@ -399,7 +458,6 @@ def draw_chopper(cv, x, y):
     switches = [("sin_n", "sin_p", "VIN", "src", "sel_in_t", "sel_in_b"),
                 ("sref_n", "sref_p", "VREF", "src", "sel_ref_t", "sel_ref_b"),
                 ("scm_n", "scm_p", "VCM", "src", "sel_cm_t", "sel_cm_b"),
-                ("bal", None, "src", "src", "VQ", None),
                 ("chop_n", "chop_p", "src", "amp_p", "chop_t", "chop_b"),
                 ("bias_n", "bias_p", "VCM", "amp_p", "chop_b", "chop_t")]
     switch_left = left - 0.31
@@ -408,12 +466,9 @@ def draw_chopper(cv, x, y):
                      "amp_p" if inner == "amp_p" else None]
         count = finger(nname)[3]
         nmos(nname, [nname], left, [ngate] * count, alternate(count, outer, inner), slots=slot_list)
-        width = rows[nname].right - rows[nname].left
-        if pname:
-            count = finger(pname)[3]
-            pmos(pname, [pname], left, [pgate] * count, alternate(count, outer, inner), slots=slot_list)
-            width = max(width, rows[pname].right - rows[pname].left)
-        left += width + 1.5
+        count = finger(pname)[3]
+        pmos(pname, [pname], left, [pgate] * count, alternate(count, outer, inner), slots=slot_list)
+        left += max(rows[nname].right, rows[pname].right) - left + 1.5
     wells["VCM"] = (switch_left, left - 1.5 + 0.31)
     right = left
 
@@ -508,38 +563,38 @@ def route_chopper(cv, chopper):
     channel.drop(drop, "reservoir_t")
 
     # switches: gate stubs, and the joins of each net across the channel
-    for nname, pname in (("sin_n", "sin_p"), ("sref_n", "sref_p"), ("scm_n", "scm_p"), ("bal", None),
-                         ("chop_n", "chop_p"), ("bias_n", "bias_p")):
-        nrow = rows[nname]
+    for nname, pname in (("sin_n", "sin_p"), ("sref_n", "sref_p"), ("scm_n", "scm_p"), ("chop_n", "chop_p"),
+                         ("bias_n", "bias_p")):
+        nrow, prow = rows[nname], rows[pname]
         for net, term in nrow.gates.items():
             channel.stub(term, snap(nrow.left + 0.75))
-        if pname:
-            prow = rows[pname]
-            for net, term in prow.gates.items():
-                channel.stub(term, snap(prow.left + 1.6))
-            outer = nrow.stripes[0]
-            if outer in ("VIN", "VREF", "VCM"):
-                x = nrow.strips[0]
-                cv.land(nrow.buses[outer], x, M3)
-                cv.land(prow.buses[outer], x, M3)
-                top = ties["VCM"].y if outer == "VCM" else above
-                cv.vwire(M3, x, nrow.buses[outer].y, top, 0.3, outer)
-                if outer == "VCM":
-                    cv.land(ties["VCM"], x, M3)
-                else:
-                    ends[outer] = (x, above)
+        for net, term in prow.gates.items():
+            channel.stub(term, snap(prow.left + 1.6))
+        outer = nrow.stripes[0]
+        if outer in ("VIN", "VREF", "VCM"):
+            x = nrow.strips[0]
+            cv.land(nrow.buses[outer], x, M3)
+            cv.land(prow.buses[outer], x, M3)
+            top = ties["VCM"].y if outer == "VCM" else above
+            cv.vwire(M3, x, nrow.buses[outer].y, top, 0.3, outer)
+            if outer == "VCM":
+                cv.land(ties["VCM"], x, M3)
+            else:
+                ends[outer] = (x, above)
 
     # src and AMP_P lines along each row, joined across the channel
     for net, names in (("src", ["sin", "sref", "scm", "chop"]), ("amp_p", ["chop", "bias"])):
         for side in ("_n", "_p"):
             terms = [rows[name + side].buses[net] for name in names]
             cv.hwire(M2, terms[0].y, terms[0].x0 + 0.1, terms[-1].x1 - 0.1, terms[0].width, net)
-    src_low = rows["sin_n"].buses["src"]
-    bal = rows["bal"]
-    x = snap(bal.left + 2.5)
-    cv.land(src_low, x, M3)
-    cv.land(rows["sin_p"].buses["src"], x, M3)
-    cv.vwire(M3, x, src_low.y, rows["sin_p"].buses["src"].y, 0.3, "src")
+
+    # src join and riser to csrc
+    x = snap((max(rows["scm_n"].right, rows["scm_p"].right) + rows["chop_n"].left) / 2)
+    low, high = rows["scm_n"].buses["src"], rows["scm_p"].buses["src"]
+    cv.land(low, x, M3, "src")
+    cv.land(high, x, M3, "src")
+    cv.vwire(M3, x, low.y, above, 0.3, "src")
+    ends["src"] = (x, above)
     x = snap((rows["chop_p"].right + rows["bias_p"].left) / 2)
     low, high = rows["chop_n"].buses["amp_p"], rows["chop_p"].buses["amp_p"]
     cv.land(low, x, M3)
@@ -552,67 +607,113 @@ def route_chopper(cv, chopper):
 
 def amp_reach():
     """How far the amplifier reaches left of its axis, from the sizes in the table."""
-    _, length, _, count = spec("m1", "m2")
-    pair = (count + 2) * (length + 0.38) + 0.3
-    half = pcell_width(["mn1", "mn2"]) / 2
-    lower = max(pcell_width(["tail"]) / 2, pair / 2, half + 15.83) + 2.5 + 2.5
     folding = 1.25 + pcell_width(["mcg1"]) + 0.31
-    supply = max(pcell_width(["mp1", "mp2"]) / 4, (pcell_width(["db1"]) + 2.0 + pcell_width(["dbo"])) / 2,
-                 pcell_width(["db2"]) / 2, half + 15.53) + 2.5 + 0.31
-    return max(lower, folding, supply)
+    caps = max(span("db1", count) for row in GATE_ROWS for name, count in row if name == "db1") / 2 + 2.5 + 0.31
+    lower = pcell_width(["tail"]) / 2 + 2.5
+    return max(folding, caps, lower)
+
+
+def span(name, count):
+    """Width of a PCell of count fingers of the device name."""
+    _, length, _, _ = finger(name)
+    return count * (length + 0.38) + 0.3
+
+
+def serpentine(cv, name, x, y, nets, leftward=False):
+    """A long rppd as SEGMENTS[name] straight segments side by side, lower left corner of the first at (x, y).
+
+    Returns the terminals of the two ends, the first on nets[0] at the bottom of the first segment.
+    With leftward, the first segment is the rightmost.
+    """
+    kind, w, l, bends = RESISTORS[name]
+    count = SEGMENTS[name]
+    length = snap(l / count)
+    if abs(length * count - l) > 1e-6 or bends:
+        raise ValueError(f"{name}: {l} um does not split into {count} straight segments")
+    pitch = snap(w + 0.9)
+    terms = []
+    for index in range(count):
+        left = x - index * pitch if leftward else x + index * pitch
+        boxes = resistor(cv, kind, left, y, w, length)
+        terms.append(sorted((end_term(box) for box in boxes), key=lambda term: term.y))
+    for index in range(count - 1):
+        side = 1 if index % 2 == 0 else 0
+        a, b = terms[index][side], terms[index + 1][side]
+        cv.metal(M1, min(a.x0, b.x0), a.y - a.width / 2, max(a.x1, b.x1), a.y + a.width / 2, f"{name}_{index}")
+    first = terms[0][0]
+    last = terms[-1][1 if count % 2 else 0]
+    first.net, last.net = nets
+    return first, last
 
 
 def draw_amp(cv, cx, y):
     """The folded-cascode amplifier in rows around a vertical axis at cx, NMOS below, PMOS above.
 
-    y is the lower edge of the bottom substrate tie. Returns the rows and the ties.
+    y is the lower edge of the bottom substrate tie. Returns the rows, the ties and the resistor ends.
     """
-    rows, ties = {}, {}
+    rows, ties, ends = {}, {}, {}
+    drawn = {}
 
     def place(key, names, left, base, gates, stripes, **options):
         rows[key] = row(cv, names, snap(cx + left), snap(base), gates, stripes, **options)
         return rows[key]
 
-    def width(names):
-        return pcell_width(names)
+    def piece(key, counts, left, base, gates, stripes, **options):
+        kind, length, width, _ = spec(*counts)
+        rows[key] = mos_row(cv, kind, snap(cx + left), snap(base), length, width, gates, stripes, **options)
+        for name, count in counts.items():
+            drawn[name] = drawn.get(name, 0) + count
+        return rows[key]
+
+    def rel(value):
+        return snap(value - cx)
 
     # tail, gate strap underneath
     levels = {"VSS0": y}
     base = y + 1.5
     count = finger("tail")[3]
-    tail = place("tail", ["tail"], -width(["tail"]) / 2, base, ["nbias"] * count, alternate(count, "VSS", "tail"),
+    tail = place("tail", ["tail"], -pcell_width(["tail"]) / 2, base, ["nbias"] * count, alternate(count, "VSS", "tail"),
                  slots=["VSS", "tail"], widths={"VSS": 1.0, "tail": 1.0}, bottom=["nbias"])
 
-    # input pair, common centroid with a dummy at each end
+    # input pair, common centroid with a dummy at each end, and the tunnelling return beside it
     base = tail.top_edge + 1.7
     order = centroid_order(finger("m1")[3], finger("m2")[3])
     gates, stripes = interleave(order, {"A": "fold1", "B": "fold2"}, {"A": "amp_p", "B": "inn"}, "tail")
-    pair = place("pair", ["m1", "m2"], -(len(gates) * 0.88 + 0.3) / 2, base, gates, stripes,
+    pair = place("pair", ["m1", "m2"], -span("m1", len(gates)) / 2, base, gates, stripes,
                  slots=["tail", "fold1", "fold2"], bottom=["inn"])
-    levels["VSS1"] = pair.top + 0.45
+    count = finger("ret")[3]
+    place("ret", ["ret"], rel(pair.right) + 2.0, base, ["vret"] * count, ["amp_p"] * (count + 1), slots=["amp_p"])
+    levels["VSS1"] = max(pair.top, rows["ret"].top) + 0.45
 
-    # mirror, output driver and the bias sinks
+    # mirror, output driver and its source resistor, the bias sinks
     base = levels["VSS1"] + 0.44 + 1.2
     order = centroid_order(finger("mn1")[3], finger("mn2")[3])
     gates, stripes = interleave(order, {"A": "nmir", "B": "stage1"}, {"A": "nmir", "B": "nmir"}, "VSS", dummies=False)
-    half = width(["mn1", "mn2"]) / 2
+    half = pcell_width(["mn1", "mn2"]) / 2
     place("mirror", ["mn1", "mn2"], -half, base, gates, stripes, slots=["VSS", "nmir", "stage1"])
     count = finger("mo")[3]
-    place("mo", ["mo"], half + 2.33, base, ["stage1"] * count, alternate(count, "VSS", "OUT"), slots=["VSS", "OUT"])
-    for key, names, left, drain in (("sink1", ["sb1", "sc1"], -half - 11.33, "pb1"),
-                                    ("sink2", ["sb2", "sc2"], -half - 15.83, "pb2"),
-                                    ("sinko", ["sbo", "sco"], rows["mo"].right - cx + 13.42, "pbo")):
-        place(key, names, left, base, ["nsink", "VCM"], ["VSS", key.replace("sink", "sk"), drain], bottom=["nsink"])
-    place("mbias", ["mbias"], rows["mo"].right - cx + 7.92, base, ["IBIAS"], ["VSS", "IBIAS"])
-    top_n = max(r.top for r in rows.values())
+    mo = place("mo", ["mo"], half + 2.33, base, ["stage1"] * count, alternate(count, "sout", "OUT"),
+               slots=["sout", "OUT"])
+    kind, w, l, bends = RESISTORS["rso"]
+    boxes = resistor(cv, kind, mo.right + 2.5, base + 1.0, w, l, bends)
+    ends["rso"] = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
     kind, w, l, bends = RESISTORS["rz"]
-    boxes = resistor(cv, kind, rows["mo"].right + 2.92, base + 1.05, w, l, bends)
-    ties["rz"] = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
+    rz_left = snap(mo.right + 2.5 + RESISTORS["rso"][1] + 2.0)
+    boxes = resistor(cv, kind, rz_left, base + 1.05, w, l, bends)
+    ends["rz"] = sorted((end_term(box) for box in boxes), key=lambda term: term.y)
+    right = rz_left + w + 2.0
+    place("sinko", ["sbo", "sco"], rel(right), base, ["nsink", "VCM"], ["VSS", "sko", "pbo"], bottom=["nsink"])
+    place("srt", ["srt"], rel(rows["sinko"].right) + 2.5, base, ["nsink"], ["VSS", "prt"], bottom=["nsink"])
+    place("mbias", ["mbias"], rel(rows["srt"].right) + 2.0, base, ["IBIAS"], ["VSS", "IBIAS"])
+    for key, names, left, drain in (("sink1", ["sb1", "sc1"], -half - 11.33, "pb1"),
+                                    ("sink2", ["sb2", "sc2"], -half - 15.83, "pb2")):
+        place(key, names, left, base, ["nsink", "VCM"], ["VSS", key.replace("sink", "sk"), drain], bottom=["nsink"])
+    top_n = max(r.top for r in rows.values())
 
     # folding devices, each in its own well on its source
     base = top_n + 2.35
     count = finger("mcg1")[3]
-    place("mcg1", ["mcg1"], -1.25 - width(["mcg1"]), base, ["tail"] * count, alternate(count, "fold1", "stage1"),
+    place("mcg1", ["mcg1"], -1.25 - pcell_width(["mcg1"]), base, ["tail"] * count, alternate(count, "fold1", "stage1"),
           slots=["fold1", "stage1"], bottom=["tail"])
     place("mcg2", ["mcg2"], 1.25, base, ["tail"] * count, alternate(count, "fold2", "nmir"), slots=["fold2", "nmir"],
           bottom=["tail"])
@@ -622,65 +723,96 @@ def draw_amp(cv, cx, y):
         cv.box("NWell", r.left - 0.31, base - 1.0, r.right + 0.31, ties[net].y + 0.22 + 0.31)
     well_top = ties["fold1"].y + 0.22 + 0.31
 
-    # cascodes, output load and the bias diodes, in the supply well
-    base = well_top + 1.8 + 1.3
+    # cascodes in their own wells, long resistors beside them
+    base = well_top + 1.8 + 1.0
     count = finger("mpc1")[3]
-    place("mpc1", ["mpc1"], -1.5 - width(["mpc1"]), base, ["pb2"] * count, alternate(count, "src1", "fold1"),
+    place("mpc1", ["mpc1"], -1.5 - pcell_width(["mpc1"]), base, ["pb2"] * count, alternate(count, "src1", "fold1"),
           slots=["src1", "fold1"], bottom=["pb2"])
     place("mpc2", ["mpc2"], 1.5, base, ["pb2"] * count, alternate(count, "src2", "fold2"), slots=["src2", "fold2"],
           bottom=["pb2"])
-    count = finger("mpl")[3]
-    place("mpl", ["mpl"], rows["mpc2"].right - cx + 2.1, base, ["pbo"] * count, alternate(count, "VDD", "OUT"),
-          slots=["VDD", "OUT"], bottom=["pbo"])
-    place("pbo", ["pbo"], rows["sinko"].left - cx + 0.5, base, ["pbo"], ["VDD", "pbo"], bottom=["pbo"])
-    place("pb1", ["pb1"], rows["sink1"].left - cx - 0.5, base, ["pb1"] * 2, ["VDD", "pb1", "VDD"], bottom=["pb1"])
-    place("pb2", ["pb2"], rows["sink2"].left - cx + 0.3, base, ["pb2"], ["VDD", "pb2"], bottom=["pb2"], buses="above")
-    supply_bottom = base - 1.3
-    supply = [key for key, r in rows.items() if abs(r.base - base) < 0.01]
-    levels["VDD1"] = max(rows[key].top for key in supply) + 0.5
+    for key, net in (("mpc1", "src1"), ("mpc2", "src2")):
+        r = rows[key]
+        ties[net] = tap(cv, "n", r.left, r.right, r.top_edge + 0.5, net)
+        cv.box("NWell", r.left - 0.31, base - 1.0, r.right + 0.31, ties[net].y + 0.22 + 0.31)
+    cascode_top = ties["src1"].y + 0.22 + 0.31
+    low = well_top + 1.7
+    ends["rpb2"] = serpentine(cv, "rpb2", rows["mpc1"].left - 2.5 - RESISTORS["rpb2"][1], low, ("pb2", "pr2"),
+                              leftward=True)
+    kind, w, l, bends = RESISTORS["rrt"]
+    left = rows["sinko"].left - 1.0 - (SEGMENTS["rrt"] * (w + 0.9) - 0.9)
+    ends["rrt"] = serpentine(cv, "rrt", left, low, ("VCM", "rraw"))
 
-    # current sources in two rows, the second row the mirror image of the first
+    # supply well: bias diodes and the output load
+    levels["VDD1"] = cascode_top + 1.8 + 0.31
     base = levels["VDD1"] + 0.44 + 1.2
-    count = finger("mp1")[3]
-    kind, length, finger_width, _ = spec("mp1", "mp2")
-    drawn = 0
-    for key, share, swap in (("mpa", count // 2, {}), ("mpb", count - count // 2, {"A": "B", "B": "A"})):
+    supply = []
+    place("pb1", ["pb1"], rel(rows["sink1"].left) - 0.5, base, ["pb1"] * 2, ["VDD", "pb1", "VDD"], bottom=["pb1"])
+    place("pb2", ["pb2"], rel(ends["rpb2"][1].mid()) - 3.53, base, ["pr2"], ["VDD", "pr2"], bottom=["pr2"])
+    count = finger("mpl")[3]
+    place("mpl", ["mpl"], rel(mo.left) + 3.0, base, ["pbo"] * count, alternate(count, "VDD", "OUT"),
+          slots=["VDD", "OUT"], bottom=["pbo"])
+    place("pbo", ["pbo"], rel(rows["sinko"].left) + 0.5, base, ["pbo"], ["VDD", "pbo"], bottom=["pbo"])
+    gates, stripes = interleave(["A", "A", "B", "B"], {"A": "prt", "B": "rraw"}, {"A": "prt", "B": "prt"}, "VDD",
+                                dummies=False)
+    place("prt", ["prt", "pcr"], rel(rows["srt"].strips[1]) - 1.53, base, gates, stripes, slots=["prt", "VDD", "rraw"],
+          bottom=["prt"])
+    supply += ["pb1", "pb2", "mpl", "pbo", "prt"]
+    levels["VDD2"] = max(rows[key].top for key in supply) + 0.5
+    for key in supply:
+        rows[key].tie = "VDD2"
+
+    # current sources, rows alternately mirrored
+    base = levels["VDD2"] + 0.44 + 1.2
+    share = spec("mp1", "mp2")[3] // (2 * SOURCE_ROWS)
+    for index in range(SOURCE_ROWS):
+        key = f"mp_{index}"
+        swap = {"A": "B", "B": "A"} if index % 2 else {}
         order = [swap.get(owner, owner) for owner in centroid_order(share, share)]
         gates, stripes = interleave(order, {"A": "src1", "B": "src2"}, {"A": "pb1", "B": "pb1"}, "VDD", dummies=False)
-        rows[key] = mos_row(cv, kind, snap(cx - (len(gates) * (length + 0.38) + 0.3) / 2), snap(base), length,
-                            finger_width, gates, stripes, slots=["src1", "VDD", "src2"],
-                            bottom=["pb1"] if key == "mpa" else ())
-        drawn += len(gates)
+        piece(key, {"mp1": share, "mp2": share}, -span("mp1", len(gates)) / 2, base, gates, stripes,
+              slots=["src1", "VDD", "src2"], bottom=["pb1"] if index % 2 == 0 else ())
         supply.append(key)
-        base = rows[key].top_edge + 1.2
-    if drawn != count + finger("mp2")[3]:
-        raise ValueError(f"mp1 and mp2: {drawn} fingers drawn, {count + finger('mp2')[3]} in the table")
-    levels["VDD2"] = rows["mpb"].top + 0.5
+        if index % 2 == 0:
+            base = rows[key].top_edge + 1.2
+        else:
+            levels[f"VDD{index // 2 + 3}"] = rows[key].top + 0.5
+            base = levels[f"VDD{index // 2 + 3}"] + 0.44 + 1.2
 
-    # gate capacitors of the bias diodes
-    base = levels["VDD2"] + 0.44 + 1.2
-    left = -(width(["db1"]) + 2.0 + width(["dbo"])) / 2
-    for key in ("db1", "dbo"):
-        count = finger(key)[3]
-        gate = key.replace("d", "p", 1)
-        place(key, [key], left, base, [gate] * count, ["VDD"] * (count + 1), bottom=[gate])
-        left += width([key]) + 2.0
-    levels["VDD3"] = rows["db1"].top_edge + 0.5
-    base = levels["VDD3"] + 0.44 + 1.2
-    count = finger("db2")[3]
-    place("db2", ["db2"], -width(["db2"]) / 2, base, ["pb2"] * count, ["VDD"] * (count + 1), bottom=["pb2"])
-    levels["VDD4"] = rows["db2"].top_edge + 0.5
-    supply += ["db1", "dbo", "db2"]
+    # gate capacitors of the bias diodes, a tie over every row
+    pbo_x = rows["sinko"].right - 0.16
+    for index, parts in enumerate(GATE_ROWS):
+        left = -sum(span(name, count) for name, count in parts) / 2 - 1.0 * (len(parts) - 1)
+        if parts[0][0] == "dbo":
+            left = rel(pbo_x) + 1.0 - span("dbo", parts[0][1])
+        for name, count in parts:
+            gate = {"db1": "pb1", "db2": "pb2", "dbo": "pbo", "drt": "prt"}[name]
+            if name == "drt":
+                left = max(left, rel(rows["srt"].strips[1]) - 1.0)
+            key = f"{name}_{index}"
+            piece(key, {name: count}, left, base, [gate] * count, ["VDD"] * (count + 1), bottom=[gate])
+            supply.append(key)
+            left += span(name, count) + 2.0
+        tie = f"VDD{len(levels) - 1}"
+        levels[tie] = max(rows[f"{name}_{index}"].top_edge for name, _ in parts) + 0.5
+        for name, _ in parts:
+            rows[f"{name}_{index}"].tie = tie
+        base = levels[tie] + 0.44 + 1.2
+    for name in ("mp1", "mp2", "db1", "db2", "dbo", "drt"):
+        if drawn.get(name) != finger(name)[3]:
+            raise ValueError(f"{name}: {drawn.get(name)} fingers drawn, {finger(name)[3]} in the table")
 
     # ties across the widest row of each half, the supply well around them
-    lower = [key for key in rows if key not in supply and not key.startswith("mcg")]
-    for names, kind, keys in ((("VSS0", "VSS1"), "p", lower), (("VDD1", "VDD2", "VDD3", "VDD4"), "n", supply)):
+    lower = [key for key in rows if key not in supply and not key.startswith(("mcg", "mpc"))]
+    supply_ties = sorted((name for name in levels if name.startswith("VDD")), key=lambda name: levels[name])
+    for names, kind, keys in ((("VSS0", "VSS1"), "p", lower), (supply_ties, "n", supply)):
         low = min(rows[key].left for key in keys) - 2.5
         high = max(rows[key].right for key in keys) + 2.5
         for name in names:
             ties[name] = tap(cv, kind, low, high, levels[name], name[:3])
-    cv.box("NWell", ties["VDD1"].x0 - 0.31, supply_bottom, ties["VDD1"].x1 + 0.31, ties["VDD4"].y + 0.22 + 0.31)
-    return rows, ties
+    ties["supply"] = supply_ties
+    cv.box("NWell", ties["VDD1"].x0 - 0.31, levels["VDD1"] - 0.31, ties["VDD1"].x1 + 0.31,
+           ties[supply_ties[-1]].y + 0.22 + 0.31)
+    return rows, ties, ends
 
 
 def link(cv, x, first, second, net=None, stretch=False):
@@ -693,14 +825,24 @@ def link(cv, x, first, second, net=None, stretch=False):
     cv.vwire(M3, x, first.y, second.y, 0.3, net)
 
 
+def reach(cv, term, x, net):
+    """Lands Metal3 at x on a terminal, stretching the terminal's metal to x if it is short of it."""
+    if not term.x0 <= x <= term.x1:
+        cv.hwire(term.level, term.y, term.x1 if x > term.x1 else term.x0, x, term.width, net)
+    cv.land(term, x, M3, net)
+
+
 def route_amp(cv, cx, amp):
     """Wires inside the amplifier. Returns the terminals left for the routes outside it."""
-    rows, ties = amp
+    rows, ties, parts = amp
     r = rows
     ends = {}
 
     def at(offset):
         return snap(cx + offset)
+
+    def pieces(prefix):
+        return [rows[key] for key in rows if key.startswith(prefix)]
 
     # tail: tail row to pair, pair to the folding gates
     for offset in (-18, -6, 6, 18):
@@ -721,57 +863,84 @@ def route_amp(cv, cx, amp):
     link(cv, at(2.35), r["mirror"].buses["nmir"], r["mcg2"].buses["nmir"])
     cv.land(r["mirror"].gates["nmir"], at(2.35), M3)
     jog = snap(r["mo"].gates["stage1"].y + 0.85)
-    zero, top = ties["rz"]
+    zero, top = parts["rz"]
     rz_x = top.mid()
     cv.stack(at(-2.35), jog, M3, M2, "stage1")
     cv.hwire(M2, jog, at(-2.35), rz_x, 0.2, "stage1")
     for x, low in ((snap(r["mo"].left + 4.0), r["mo"].gates["stage1"].y), (rz_x, top.y)):
         cv.stack(x, jog, M2, M1, "stage1")
         cv.metal(M1, x - 0.13, low, x + 0.13, jog, "stage1")
-    ends["stage1"] = (rz_x, jog)
     cv.land(zero, rz_x, M3, "zero")
-    cv.vwire(M3, rz_x, zero.y, r["mpa"].base - 3.0, 0.3, "zero")
-    cv.stack(rz_x, r["mpa"].base - 3.0, M3, M4, "zero")
-    ends["zero"] = (rz_x, r["mpa"].base - 3.0)
+    ends["zero"] = (rz_x, zero.y)
 
-    # output: driver drain to load drain
-    for offset in (20, 23):
-        link(cv, at(offset), r["mo"].buses["OUT"], r["mpl"].buses["OUT"])
-        cv.stack(at(offset), r["mpl"].buses["OUT"].y, M3, M4, "OUT")
-    ends["OUT"] = r["mpl"].buses["OUT"]
+    # output: driver drain to load drain, driver source through rso to ground
+    for offset in (8.0, 11.0):
+        link(cv, snap(r["mo"].left + offset), r["mo"].buses["OUT"], r["mpl"].buses["OUT"])
+    bus = r["mpl"].buses["OUT"]
+    ends["OUT"] = (snap(bus.x1 - 0.6), bus.y)
+    low_end, high_end = parts["rso"]
+    cv.metal(M1, low_end.x0, ties["VSS1"].y, low_end.x1, low_end.y, "VSS")
+    bus = r["mo"].buses["sout"]
+    x = high_end.mid()
+    cv.hwire(M2, bus.y, bus.x1 - 0.1, x, bus.width, "sout")
+    cv.vwire(M2, x, bus.y, high_end.y, 0.3, "sout")
+    cv.stack(x, high_end.y, M1, M2, "sout")
 
     # bias diodes: sink drains, diodes, the gates they drive and their gate capacitors
     pb1 = snap(r["sink1"].right + 0.64)
+    caps = pieces("db1_")
     link(cv, pb1, r["sink1"].buses["pb1"], r["pb1"].buses["pb1"], stretch=True)
-    cv.vwire(M3, pb1, r["pb1"].buses["pb1"].y, r["db1"].gates["pb1"].y, 0.3, "pb1")
-    for term in (r["pb1"].gates["pb1"], r["mpa"].gates["pb1"], r["mpb"].gates["pb1"], r["db1"].gates["pb1"]):
-        if not term.x0 <= pb1 <= term.x1:
-            cv.hwire(M1, term.y, term.x1, pb1, 0.3, "pb1")
-        cv.land(term, pb1, M3, "pb1")
+    cv.vwire(M3, pb1, r["pb1"].buses["pb1"].y, max(c.gates["pb1"].y for c in caps), 0.3, "pb1")
+    for term in [r["pb1"].gates["pb1"]] + [s.gates["pb1"] for s in pieces("mp_")] + [c.gates["pb1"] for c in caps]:
+        reach(cv, term, pb1, "pb1")
+
     pb2 = snap(r["sink2"].right - 0.16)
-    link(cv, pb2, r["sink2"].buses["pb2"], r["pb2"].buses["pb2"], stretch=True)
-    cv.vwire(M3, pb2, r["pb2"].buses["pb2"].y, r["db2"].gates["pb2"].y, 0.3, "pb2")
-    bar = r["pb2"].gates["pb2"]
-    cv.hwire(M1, bar.y, bar.x1, pb2 + 0.19, 0.3, "pb2")
-    cv.land(bar, pb2, M3, "pb2")
-    cv.land(r["db2"].gates["pb2"], pb2, M3, "pb2")
-    under = snap(bar.y - 0.9)
-    cv.stack(pb2, under, M3, M2, "pb2")
-    cv.hwire(M2, under, pb2, at(8), 0.2, "pb2")
-    for offset in (-8, 8):
-        cascode = r["mpc1" if offset < 0 else "mpc2"].gates["pb2"]
-        cv.stack(at(offset), under, M2, M1, "pb2")
-        cv.metal(M1, at(offset) - 0.13, under, at(offset) + 0.13, cascode.y, "pb2")
+    caps = pieces("db2_")
+    straps = [r["mpc1"].gates["pb2"], r["mpc2"].gates["pb2"]]
+    link(cv, pb2, r["sink2"].buses["pb2"], straps[0], stretch=True)
+    cv.vwire(M3, pb2, straps[0].y, max(c.gates["pb2"].y for c in caps), 0.3, "pb2")
+    for term in caps:
+        reach(cv, term.gates["pb2"], pb2, "pb2")
+    cv.hwire(M1, straps[0].y, straps[0].x1 - 0.1, straps[1].x0 + 0.1, 0.3, "pb2")
+    first, last = parts["rpb2"]
+    cv.hwire(M1, straps[0].y, straps[0].x0 + 0.1, first.mid(), 0.3, "pb2")
+    cv.vwire(M1, first.mid(), first.y, straps[0].y, 0.3, "pb2")
+    x = last.mid()
+    diode = r["pb2"]
+    cv.land(last, x, M3, "pr2")
+    cv.vwire(M3, x, last.y, diode.buses["pr2"].y, 0.3, "pr2")
+    reach(cv, diode.gates["pr2"], x, "pr2")
+    reach(cv, diode.buses["pr2"], x, "pr2")
+
     pbo = snap(r["sinko"].right - 0.16)
+    caps = pieces("dbo_")
     link(cv, pbo, r["sinko"].buses["pbo"], r["pbo"].buses["pbo"], stretch=True)
-    cv.vwire(M3, pbo, r["pbo"].buses["pbo"].y, r["dbo"].gates["pbo"].y, 0.3, "pbo")
+    cv.vwire(M3, pbo, r["pbo"].buses["pbo"].y, caps[0].gates["pbo"].y, 0.3, "pbo")
     bar = r["pbo"].gates["pbo"]
     cv.hwire(M1, bar.y, r["mpl"].gates["pbo"].x1, pbo + 0.19, 0.3, "pbo")
     cv.land(bar, pbo, M3, "pbo")
-    cv.land(r["dbo"].gates["pbo"], pbo, M3, "pbo")
+    reach(cv, caps[0].gates["pbo"], pbo, "pbo")
 
-    # sink gates: nsink along the bottom straps, VCM on Metal4 over the row
-    straps = [r[key].gates["nsink"] for key in ("sink2", "sink1", "sinko")]
+    prt = snap(r["srt"].strips[1])
+    caps = pieces("drt_")
+    link(cv, prt, r["srt"].buses["prt"], r["prt"].buses["prt"], stretch=True)
+    cv.vwire(M3, prt, r["prt"].buses["prt"].y, caps[0].gates["prt"].y, 0.3, "prt")
+    reach(cv, r["prt"].gates["prt"], prt, "prt")
+    reach(cv, caps[0].gates["prt"], prt, "prt")
+
+    # return level: rrt to the mirror output
+    start, end = parts["rrt"]
+    bus = r["prt"].buses["rraw"]
+    x = end.mid()
+    cv.land(end, x, M3, "rraw")
+    cv.vwire(M3, x, end.y, bus.y, 0.3, "rraw")
+    cv.stack(x, bus.y, M3, M4, "rraw")
+    cv.land(bus, bus.mid(), M4, "rraw")
+    cv.hwire(M4, bus.y, x, bus.mid(), 0.3, "rraw")
+    ends["rraw"] = (bus.mid(), bus.y)
+
+    # sink gates: nsink and VCM
+    straps = [r[key].gates["nsink"] for key in ("sink2", "sink1", "sinko", "srt")]
     cv.hwire(M2, straps[0].y, straps[0].mid(), straps[-1].mid(), 0.2, "nsink")
     for term in straps:
         cv.land(term, term.mid(), M2)
@@ -786,6 +955,9 @@ def route_amp(cv, cx, amp):
     cv.hwire(M4, low, vcm[0][0], vcm[-1][0], 0.3, "VCM")
     for x, y in vcm:
         cv.vwire(M4, x, low, y, 0.3, "VCM")
+    x = start.mid()
+    cv.land(start, x, M4, "VCM")
+    cv.vwire(M4, x, low, start.y, 0.3, "VCM")
     ends["VCM"] = (vcm[0][0], low)
 
     # IBIAS diode
@@ -797,39 +969,56 @@ def route_amp(cv, cx, amp):
     ends["IBIAS"] = (x, bar.y)
     ends["nbias"] = r["tail"].gates["nbias"]
 
+    # tunnelling return on amp_p
+    ret, strap = r["ret"], r["pair"].gates["amp_p"]
+    x = snap(ret.left + 1.0)
+    cv.stack(strap.x1 - 0.2, strap.y, M1, M2, "amp_p")
+    cv.hwire(M2, strap.y, strap.x1 - 0.2, x, 0.2, "amp_p")
+    cv.stack(x, strap.y, M2, M3, "amp_p")
+    cv.vwire(M3, x, ret.buses["amp_p"].y, strap.y, 0.3, "amp_p")
+    cv.land(ret.buses["amp_p"], x, M3)
+    ends["vret"] = ret.gates["vret"]
+
     # ground: NMOS sources to the substrate ties
     half = (r["tail"].right - r["tail"].left) / 2
     for share in (-0.85, -0.6, 0.6, 0.85):
         link(cv, at(share * half), r["tail"].buses["VSS"], ties["VSS0"], "VSS")
-    for key in ("mirror", "mo", "mbias"):
+    for key in ("mirror", "mbias"):
         for strip, net in zip(r[key].strips, r[key].stripes):
             if net == "VSS":
                 cv.metal(M1, strip - 0.08, ties["VSS1"].y, strip + 0.08, r[key].base + 0.1, "VSS")
-    for key in ("sink1", "sink2", "sinko"):
+    for key in ("sink1", "sink2", "sinko", "srt"):
         link(cv, r[key].strips[0], r[key].buses["VSS"], ties["VSS1"], "VSS")
     for x in (ties["VSS0"].x0 + 0.5, ties["VSS0"].x1 - 0.5):
         link(cv, snap(x), ties["VSS0"], ties["VSS1"], "VSS")
 
-    # supply: PMOS sources and gate capacitors to the well ties
-    for key, tie in (("mpl", "VDD1"), ("pbo", "VDD1"), ("pb1", "VDD1"), ("pb2", "VDD1"), ("db1", "VDD3"), ("dbo", "VDD3"),
-                     ("db2", "VDD4")):
-        for strip, net in zip(r[key].strips, r[key].stripes):
+    # supply: sources and gate capacitors to the ties
+    for part in r.values():
+        tie = getattr(part, "tie", None)
+        if tie is None:
+            continue
+        for strip, net in zip(part.strips, part.stripes):
             if net == "VDD":
-                cv.metal(M1, strip - 0.08, r[key].top_edge - 0.1, strip + 0.08, ties[tie].y, "VDD")
-    for offset in (-30, 30):
-        link(cv, at(offset), r["mpa"].buses["VDD"], ties["VDD1"], "VDD")
-        link(cv, at(offset), r["mpb"].buses["VDD"], ties["VDD2"], "VDD")
+                cv.metal(M1, strip - 0.08, part.top_edge - 0.1, strip + 0.08, ties[tie].y, "VDD")
+    for index in range(SOURCE_ROWS):
+        tie = f"VDD{2 + (index + 1) // 2}"
+        for offset in (-30, 30):
+            link(cv, at(offset), r[f"mp_{index}"].buses["VDD"], ties[tie], "VDD")
+    supply = ties["supply"]
     for x in (snap(ties["VDD1"].x0 + 0.5), snap(ties["VDD1"].x1 - 0.5)):
-        for tie in ("VDD1", "VDD2", "VDD3", "VDD4"):
+        for tie in supply:
             cv.land(ties[tie], x, M3, "VDD")
-        cv.vwire(M3, x, ties["VDD1"].y, ties["VDD4"].y, 0.3, "VDD")
-    ends["VDD"] = (snap(ties["VDD1"].x0 + 0.5), snap((ties["VDD1"].y + ties["VDD4"].y) / 2))
+        cv.vwire(M3, x, ties[supply[0]].y, ties[supply[-1]].y, 0.3, "VDD")
+    ends["VDD"] = (snap(ties["VDD1"].x0 + 0.5), snap((ties[supply[0]].y + ties[supply[-1]].y) / 2))
 
-    # current source drains to the cascode sources
+    # current source drains to the cascode sources and their wells
     for net, offsets, cascode in (("src1", (-12, -4.5), "mpc1"), ("src2", (4.5, 12), "mpc2")):
         for offset in offsets:
-            link(cv, at(offset), r[cascode].buses[net], r["mpb"].buses[net])
-            cv.land(r["mpa"].buses[net], at(offset), M3)
+            x = at(offset)
+            link(cv, x, r[cascode].buses[net], r[f"mp_{SOURCE_ROWS - 1}"].buses[net])
+            cv.land(ties[net], x, M3)
+            for index in range(SOURCE_ROWS - 1):
+                cv.land(r[f"mp_{index}"].buses[net], x, M3)
 
     # inputs out to the left on Metal2
     for net, term in (("amp_p", r["pair"].gates["amp_p"]), ("inn", r["pair"].gates["inn"])):
@@ -844,31 +1033,51 @@ def cap_extent(name):
     return 2 * snap(MIMS[name][0] / 2) + 3.2
 
 
-def draw_bank(cv, x, y):
-    """The MIM bank. Returns each cap's centre and the places of its bottom-plate vias."""
-    widths = [max(cap_extent(name) for name in column if name) for column in BANK]
-    heights = [max(cap_extent(column[row]) for column in BANK if column[row]) for row in range(3)]
-    caps = {}
-    left = x
-    for column, names in enumerate(BANK):
-        bottom = y
-        for row, name in enumerate(names):
-            if name:
+def draw_bank(cv, bank, x, y, caps):
+    """Places a bank's caps, rows from y up and columns from x right. Returns the bank's extent."""
+    bottom, right = y, x
+    for columns in bank:
+        heights = [sum(cap_extent(name) for name in column) + 2.0 * (len(column) - 1) for column in columns]
+        height = max(heights)
+        left = x
+        for column, column_height in zip(columns, heights):
+            width = max(cap_extent(name) for name in column)
+            level = bottom + (height - column_height) / 2
+            for name in column:
                 side, top_net, bottom_net = MIMS[name]
                 size = cap_extent(name)
-                cx, cy, extent = mim_cap(cv, left + (widths[column] - size) / 2, bottom + (heights[row] - size) / 2,
-                                         side, top_net, bottom_net)
-                caps[name] = {"x": cx, "y": cy, "extent": extent, "row": row, "column": column}
-            bottom += heights[row] + 2.0
-        left += widths[column] + 2.0
-    return caps, (x, y, left - 2.0, y + sum(heights) + 4.0)
+                cx, cy, extent = mim_cap(cv, left + (width - size) / 2, level, side, top_net, bottom_net)
+                caps[name] = {"x": cx, "y": cy, "extent": extent}
+                level += size + 2.0
+            left += width + 2.0
+        right = max(right, left - 2.0)
+        bottom += height + 2.0
+    return (x, y, right, bottom - 2.0)
 
 
-def route_top(cv, cx, blocks):
-    """Routes between the blocks, the bank and the pins; cx is the amplifier's axis."""
-    chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank = blocks
-    ties, channel = chopper[1:3]
+def route_top(cv, blocks):
+    """Routes between the blocks, the banks and the pins."""
+    chopper, chopper_ends, gain, gain_ties, cl51_end, string_nodes, rail, amp, amp_ends, rres, bottom = blocks[:11]
+    caps, top, bias = blocks[11:]
+    rows, ties, channel = chopper[:3]
     amp_ties = amp[1]
+
+    def cap_line(name, offset, x, net):
+        """Metal4 from a cap's centre (offset 0, the top plate) or its bottom plate (offset +-1.3) to x."""
+        cap = caps[name]
+        y = snap(cap["y"] + offset)
+        left, right = min(x, cap["x"] - 6 if offset else cap["x"]), max(x, cap["x"] + 6 if offset else cap["x"])
+        cv.hwire(M4, y, left, right, 0.3, net)
+        if offset:
+            for side in (-6, 6):
+                cv.stack(cap["x"] + side, y, M4, M5, net, pads=False)
+        return y
+
+    def riser(x, y0, y1, net):
+        """Metal3 from y0 to y1 at x with a via to Metal4 at each end."""
+        cv.vwire(M3, x, y0, y1, 0.3, net)
+        cv.stack(x, y0, M3, M4, net)
+        cv.stack(x, y1, M3, M4, net)
 
     # ground: one Metal1 rail under the chopper, the gain switches and the amplifier, a Metal3 spine on the left
     spine = -1.5
@@ -877,8 +1086,18 @@ def route_top(cv, cx, blocks):
     for term in (ties["VSS"], rail):
         cv.hwire(M1, term.y, spine - 0.2, term.x0, 0.44, "VSS")
         cv.stack(spine, term.y, M1, M3, "VSS")
-    top_vss = max(cap["y"] for cap in caps.values()) + 1.3
-    cv.vwire(M3, spine, ties["VSS"].y, top_vss, 0.3, "VSS")
+    lines = []
+    for row in SIDE_BANK:
+        members = [name for column in row for name in column]
+        y = cap_line(members[-1], 1.3, spine, "VSS")
+        for name in members[:-1]:
+            cap_line(name, 1.3, caps[name]["x"], "VSS")
+        lines.append(y)
+    for name in ("cft", "cbf2", "cbf"):
+        lines.append(cap_line(name, -1.3, spine, "VSS"))
+    for y in lines:
+        cv.stack(spine, y, M3, M4, "VSS")
+    cv.vwire(M3, spine, ties["VSS"].y, max(lines), 0.3, "VSS")
 
     # pins on the left edge
     for net in ("SEL_IN", "SEL_REF", "G13", "CHOP", "VQ"):
@@ -886,8 +1105,8 @@ def route_top(cv, cx, blocks):
         cv.hwire(M4, channel.y[net], PIN_X, low, 0.3, net)
         cv.label(M4, PIN_X + 0.2, channel.y[net], net)
     for net, y in (("VIN", 39.0), ("VREF", 39.6)):
-        x, top = chopper_ends[net]
-        cv.vwire(M3, x, top, y, 0.3, net)
+        x, start = chopper_ends[net]
+        cv.vwire(M3, x, start, y, 0.3, net)
         cv.stack(x, y, M3, M4, net)
         cv.hwire(M4, y, PIN_X, x, 0.3, net)
         cv.label(M4, PIN_X + 0.2, y, net)
@@ -902,34 +1121,46 @@ def route_top(cv, cx, blocks):
     cv.hwire(M4, vcm_y, PIN_X, amp_vcm[0], 0.3, "VCM")
     cv.vwire(M4, amp_vcm[0], amp_vcm[1], vcm_y, 0.3, "VCM")
     cv.label(M4, PIN_X + 0.2, vcm_y, "VCM")
-    for term, x in ((ties["VCM"], 60.0), (gain_ties["n"], snap(gain_ties["n"].x1 - 1.0))):
+    for term, x in ((ties["VCM"], snap(rows["scm_p"].left + 2.9)), (gain_ties["n"], snap(gain_ties["n"].x1 - 1.0))):
         cv.land(term, x, M3, "VCM")
         cv.vwire(M3, x, term.y, vcm_y, 0.3, "VCM")
         cv.stack(x, vcm_y, M3, M4, "VCM")
+    x = snap(caps["cvcm"]["x"] + 3)
+    cap_line("cvcm", 0, x, "VCM")
+    riser(x, vcm_y, caps["cvcm"]["y"], "VCM")
 
-    # chopper output to the pair
-    x, top = chopper_ends["amp_p"]
+    # chopper output to the pair, source node to its capacitor
+    x, start = chopper_ends["amp_p"]
     pair_x, pair_y = amp_ends["amp_p"]
     turn = snap(pair_x + 0.5)
-    cv.vwire(M3, x, top, 38.0, 0.3, "amp_p")
+    cv.vwire(M3, x, start, 38.0, 0.3, "amp_p")
     cv.stack(x, 38.0, M3, M4, "amp_p")
     cv.hwire(M4, 38.0, x, turn, 0.3, "amp_p")
     cv.stack(turn, 38.0, M3, M4, "amp_p")
     cv.vwire(M3, turn, pair_y, 38.0, 0.3, "amp_p")
     cv.hwire(M2, pair_y, pair_x, turn, 0.2, "amp_p")
     cv.stack(turn, pair_y, M2, M3, "amp_p")
+    x, start = chopper_ends["src"]
+    cap_line("csrc", 0, x, "src")
+    cv.vwire(M3, x, start, caps["csrc"]["y"], 0.3, "src")
+    cv.stack(x, caps["csrc"]["y"], M3, M4, "src")
 
-    # gain switches: inn to the pair, taps from the string, gates from the logic
+    # gain switches: inn, taps and gates
     low, high = gain["g51n"].buses["inn"], gain["g51p"].buses["inn"]
     link(cv, snap(low.x0 + 8.5), low, high, "inn")
     inn_x, inn_y = amp_ends["inn"]
-    east = gain["g13n"].buses["inn"]
+    east = gain["g13p"].buses["inn"]
     turn = snap(inn_x - 0.5)
     cv.hwire(M2, east.y, east.x1 - 0.1, turn, east.width, "inn")
     cv.stack(turn, east.y, M2, M3, "inn")
     cv.vwire(M3, turn, east.y, inn_y, 0.3, "inn")
     cv.stack(turn, inn_y, M2, M3, "inn")
     cv.hwire(M2, inn_y, turn, inn_x, 0.2, "inn")
+    x = snap(caps["cinn"]["x"] - 3)
+    cv.stack(x, east.y, M2, M3, "inn")
+    cv.vwire(M3, x, east.y, caps["cinn"]["y"], 0.3, "inn")
+    cv.stack(x, caps["cinn"]["y"], M3, M4, "inn")
+    cap_line("cinn", 0, x, "inn")
 
     tap51 = string_nodes["tap51"][0]
     x51 = snap(gain["g51n"].buses["tap51"].x0 + 6.5)
@@ -948,7 +1179,7 @@ def route_top(cv, cx, blocks):
     cv.stack(row0.mid(), row0.y, M1, M4, "tap13")
     cv.stack(row2.mid(), row2.y, M1, M4, "tap13")
     cv.vwire(M4, row2.mid(), row0.y, row2.y, 0.3, "tap13")
-    cv.hwire(M4, row0.y, row0.mid(), x13, 0.3, "tap13")
+    cv.hwire(M4, row0.y, row0.mid(), max(x13, row2.mid()), 0.3, "tap13")
     cv.stack(x13, row0.y, M3, M4, "tap13")
     cv.vwire(M3, x13, gain["g13n"].buses["tap13"].y, row0.y, 0.3, "tap13")
     for key in ("g13n", "g13p"):
@@ -963,59 +1194,83 @@ def route_top(cv, cx, blocks):
     cv.vwire(M4, row0.mid(), row0.y, row2.y, 0.3, "mid2")
     cv.hwire(M4, row2.y, row0.mid(), row2.mid(), 0.3, "mid2")
 
-    for index, (net, device) in enumerate((("g13_b", "g13p"), ("g13_t", "g13n"), ("g51_t", "g51n"), ("g51_b", "g51p"))):
+    targets = {"g13_b": [("g13p", 1.3)], "g13_t": [("g13n", 0.4), ("kcl", 0.4)],
+               "g51_t": [("g51n", 0.4), ("scl", 0.4)], "g51_b": [("g51p", 1.3)]}
+    for index, net in enumerate(("g13_b", "g13_t", "g51_t", "g51_b")):
         x, y = chopper_ends[net]
         level = snap(y - index * 0.6)
-        bar = gain[device].gates[net]
-        target = snap(bar.x0 + (1.3 if device.endswith("p") else 0.4))
         cv.vwire(M3, x, y, level, 0.3, net)
         cv.stack(x, level, M3, M4, net)
-        cv.hwire(M4, level, x, target, 0.3, net)
-        cv.stack(target, level, M3, M4, net)
-        cv.vwire(M3, target, level, bar.y, 0.3, net)
-        cv.land(bar, target, M3)
+        far = x
+        for device, offset in targets[net]:
+            bar = gain[device].gates[net]
+            target = snap(bar.x0 + offset)
+            cv.stack(target, level, M3, M4, net)
+            cv.vwire(M3, target, level, bar.y, 0.3, net)
+            cv.land(bar, target, M3)
+            far = max(far, target)
+        cv.hwire(M4, level, x, far, 0.3, net)
 
-    # output: string end, driver and load drains, to the bank
+    # output: string, banks and amplifier
+    top_rows = [caps[column[0]]["y"] for column in (TOP_BANK[0][0], TOP_BANK[1][0])]
     end = string_nodes["OUT"][0]
-    out_y = amp_ends["OUT"].y
-    out_x = snap(amp_ends["zero"][0] + 6.0)
+    out_x = snap(caps["cl2"]["x"] - 15.5)
     cv.stack(end.mid(), end.y, M1, M4, "OUT")
-    cv.vwire(M4, end.mid(), end.y, out_y, 0.3, "OUT")
-    cv.hwire(M4, out_y, end.mid(), out_x, 0.3, "OUT")
-    bank_bottom = bank[1]
+    cv.hwire(M4, end.y, end.mid(), out_x, 0.3, "OUT")
+    cv.vwire(M3, out_x, end.y, snap(top_rows[1] + 1.3), 0.3, "OUT")
+    cv.stack(out_x, end.y, M3, M4, "OUT")
+    cap_line("cl1", 0, caps["cl2"]["x"], "OUT")
+    cv.stack(out_x, caps["cl1"]["y"], M3, M4, "OUT")
+    cv.stack(out_x, top_rows[0], M3, M4, "OUT")
+    cv.stack(out_x, snap(top_rows[1] + 1.3), M3, M4, "OUT")
+    x, y = amp_ends["OUT"]
+    turn = snap(top[1] - 2.4)
+    west = snap(caps["cl51b"]["x"] + 20.0)
+    cv.land(Term(M2, x, x, y, 0.3, "OUT"), x, M4, "OUT")
+    cv.vwire(M4, x, y, turn, 0.3, "OUT")
+    cv.hwire(M4, turn, west, x, 0.3, "OUT")
+    cv.stack(west, turn, M3, M4, "OUT")
+    cv.vwire(M3, west, turn, top_rows[0], 0.3, "OUT")
+    cv.stack(west, top_rows[0], M3, M4, "OUT")
+    cap_line("cl51a", 0, west, "OUT")
+    for name in ("cc1", "cc2", "ccx"):
+        cap_line(name, 1.3, caps["ccx"]["x"] if name == "cc1" else caps[name]["x"], "OUT")
+    cv.label(M3, out_x, snap(end.y + 20.0), "OUT")
 
-    def jog(name, x):
-        """Metal4 from a cap's centre to x, and Metal3 down from there; returns the start of the Metal3."""
-        cap = caps[name]
-        net = MIMS[name][1]
-        if x != cap["x"]:
-            cv.hwire(M4, cap["y"], cap["x"], x, 0.3, net)
-        cv.stack(x, cap["y"], M3, M4, net)
-        return x, cap["y"]
+    # gain-51 capacitor's bottom plates
+    x, y = cl51_end
+    y1 = cap_line("cl51a", 1.3, caps["cl51b"]["x"], "cl51")
+    cap_line("cl51b", 1.3, caps["cl51b"]["x"], "cl51")
+    cv.vwire(M3, x, y, y1, 0.3, "cl51")
+    cv.stack(x, y1, M3, M4, "cl51")
 
-    def pair(first, second):
-        net = MIMS[first][1]
-        cv.hwire(M4, caps[first]["y"], caps[first]["x"], caps[second]["x"], 0.3, net)
+    # zero: rz to the Miller caps
+    x, y = amp_ends["zero"]
+    across = snap(top[1] - 1.2)
+    target = snap(caps["ccx"]["x"] + 3)
+    cv.vwire(M3, x, y, across, 0.3, "zero")
+    cv.stack(x, across, M3, M4, "zero")
+    cv.hwire(M4, across, target, x, 0.3, "zero")
+    riser(target, across, top_rows[1], "zero")
+    cap_line("cc1", 0, target, "zero")
 
     # reservoirs: caps, rres and the well ties of the chop drivers
-    pair("cres_b1", "cres_b2")
-    x, y = jog("cres_b1", caps["cres_b1"]["x"])
-    cv.vwire(M3, x, ties["reservoir_b"].y, y, 0.3, "reservoir_b")
+    cap_line("cres_b1", 0, caps["cres_b2"]["x"], "reservoir_b")
+    x = snap(ties["reservoir_b"].x0 + 2.5)
+    cap_line("cres_b1", 0, x, "reservoir_b")
+    cv.stack(x, caps["cres_b1"]["y"], M3, M4, "reservoir_b")
+    cv.vwire(M3, x, ties["reservoir_b"].y, caps["cres_b1"]["y"], 0.3, "reservoir_b")
     cv.land(ties["reservoir_b"], x, M3, "reservoir_b")
     vq_end, res_end = sorted((end_term(box) for box in rres), key=lambda term: term.x0)
     cv.stack(res_end.mid(), res_end.y, M1, M4, "reservoir_b")
     cv.hwire(M4, res_end.y, res_end.mid(), x, 0.3, "reservoir_b")
     cv.stack(x, res_end.y, M3, M4, "reservoir_b")
-    pair("cres_t1", "cres_t2")
-    x, y = jog("cres_t1", snap(caps["cres_t1"]["x"] - 3))
-    low = 36.5
-    east = snap(ties["reservoir_t"].x0 + 2.4)
-    cv.vwire(M3, x, low, y, 0.3, "reservoir_t")
-    cv.stack(x, low, M3, M4, "reservoir_t")
-    cv.hwire(M4, low, x, east, 0.3, "reservoir_t")
-    cv.stack(east, low, M3, M4, "reservoir_t")
-    cv.vwire(M3, east, ties["reservoir_t"].y, low, 0.3, "reservoir_t")
-    cv.land(ties["reservoir_t"], east, M3, "reservoir_t")
+    cap_line("cres_t1", 0, caps["cres_t2"]["x"], "reservoir_t")
+    x = snap(ties["reservoir_t"].x0 + 2.7)
+    cap_line("cres_t1", 0, x, "reservoir_t")
+    cv.stack(x, caps["cres_t1"]["y"], M3, M4, "reservoir_t")
+    cv.vwire(M3, x, ties["reservoir_t"].y, caps["cres_t1"]["y"], 0.3, "reservoir_t")
+    cv.land(ties["reservoir_t"], x, M3, "reservoir_t")
 
     # VQ to rres
     x = snap(ties["VQ"].x0 + 3.25)
@@ -1024,79 +1279,43 @@ def route_top(cv, cx, blocks):
     cv.vwire(M3, x, ties["VQ"].y, vq_end.y, 0.3, "VQ")
     cv.land(ties["VQ"], x, M3, "VQ")
 
-    # cvcm down to the common-mode line
-    x, y = jog("cvcm", snap(caps["cvcm"]["x"] - 6))
-    cv.vwire(M3, x, vcm_y, y, 0.3, "VCM")
-    cv.stack(x, vcm_y, M3, M4, "VCM")
-
-    # zero: rz to the Miller caps' top plates
-    pair("cc1", "cc2")
-    x, y = amp_ends["zero"]
-    cv.vwire(M4, x, y, bank_bottom - 1.0, 0.3, "zero")
-    cv.stack(x, bank_bottom - 1.0, M3, M4, "zero")
-    cv.vwire(M3, x, bank_bottom - 1.0, caps["cc1"]["y"], 0.3, "zero")
-    cv.stack(x, caps["cc1"]["y"], M3, M4, "zero")
-
-    # output: Miller caps' bottom plates, load caps' top plates
-    line = snap(caps["cc1"]["y"] - 1.3)
-    cv.hwire(M4, line, caps["cc1"]["x"] - 6, caps["cc2"]["x"] + 6, 0.3, "OUT")
-    for name in ("cc1", "cc2"):
-        for side in (-6, 6):
-            cv.stack(caps[name]["x"] + side, line, M4, M5, "OUT", pads=False)
-    cv.vwire(M4, out_x, out_y, bank_bottom - 1.0, 0.3, "OUT")
-    cv.stack(out_x, bank_bottom - 1.0, M3, M4, "OUT")
-    cv.vwire(M3, out_x, bank_bottom - 1.0, line, 0.3, "OUT")
-    cv.stack(out_x, line, M3, M4, "OUT")
-    x = snap(caps["cl1"]["x"] - 3)
-    for name in ("cl1", "cl2"):
-        jog(name, x)
-    cv.vwire(M3, x, line, caps["cl2"]["y"], 0.3, "OUT")
-    cv.stack(x, line, M3, M4, "OUT")
-    cv.label(M4, out_x, 100.0, "OUT")
-
-    # bias: rbf and rbf2 at the bottom right, IBIAS, nbias and nsink up the right edge
-    right = bank[2]
-    lanes = {"IBIAS": snap(right + 1.0), "nbias": snap(right + 1.8), "nsink": snap(right + 2.6)}
-    for name, far in (("rbf", "nbias"), ("rbf2", "nsink")):
-        for box, net in zip(sorted(rbf[name], key=lambda box: box[1]), ("IBIAS", far)):
+    # bias resistors and their lanes
+    right = max(cv.cell.dbbox().right, bias[2])
+    order = ("IBIAS", "nbias", "nsink", "vret", "rraw")
+    lanes = {net: snap(right + 1.0 + 0.8 * index) for index, net in enumerate(order)}
+    lows = {}
+    for name, nets in (("rbf", ("IBIAS", "nbias")), ("rbf2", ("IBIAS", "nsink")), ("rft", ("rraw", "vret"))):
+        for box, net in zip(sorted(bottom[name], key=lambda box: box[1]), nets):
             y = snap((box[1] + box[3]) / 2)
             cv.hwire(M1, y, (box[0] + box[2]) / 2, lanes[net], box[3] - box[1], net)
             cv.stack(lanes[net], y, M1, M3, net)
-    bottom_y = min(snap((box[1] + box[3]) / 2) for box in rbf["rbf2"])
+            lows[net] = min(lows.get(net, y), y)
+    highs = {}
     x, y = amp_ends["IBIAS"]
     cv.stack(x, y, M3, M4, "IBIAS")
     cv.hwire(M4, y, x, lanes["IBIAS"], 0.3, "IBIAS")
     cv.stack(lanes["IBIAS"], y, M3, M4, "IBIAS")
-    cv.vwire(M3, lanes["IBIAS"], bottom_y, y, 0.3, "IBIAS")
-    cv.label(M3, lanes["IBIAS"], 10.0, "IBIAS")
-    bar = amp_ends["nbias"]
-    cv.land(bar, bar.x1 - 0.2, M2, "nbias")
-    cv.hwire(M2, bar.y, bar.x1 - 0.2, lanes["nbias"], 0.2, "nbias")
-    cv.stack(lanes["nbias"], bar.y, M2, M3, "nbias")
-    x, y = jog("cbf", lanes["nbias"])
-    low = min(snap((box[1] + box[3]) / 2) for box in rbf["rbf"] if box[1] > bottom_y + 3)
-    cv.vwire(M3, x, min(low, bar.y), y, 0.3, "nbias")
+    highs["IBIAS"] = y
+    cv.label(M3, lanes["IBIAS"], snap(lows["IBIAS"] + 2.0), "IBIAS")
+    for net in ("nbias", "vret"):
+        bar = amp_ends[net]
+        cv.land(bar, bar.x1 - 0.2, M2, net)
+        cv.hwire(M2, bar.y, bar.x1 - 0.2, lanes[net], 0.2, net)
+        cv.stack(lanes[net], bar.y, M2, M3, net)
     strap = amp_ends["nsink"]
     cv.hwire(M2, strap.y, strap.mid(), lanes["nsink"], 0.2, "nsink")
     cv.stack(lanes["nsink"], strap.y, M2, M3, "nsink")
-    x, y = jog("cbf2", lanes["nsink"])
-    low = max(snap((box[1] + box[3]) / 2) for box in rbf["rbf2"])
-    cv.vwire(M3, x, low, y, 0.3, "nsink")
+    x, y = amp_ends["rraw"]
+    cv.hwire(M4, y, x, lanes["rraw"], 0.3, "rraw")
+    cv.stack(lanes["rraw"], y, M3, M4, "rraw")
+    highs["rraw"] = y
+    for net, name in (("nbias", "cbf"), ("nsink", "cbf2"), ("vret", "cft")):
+        highs[net] = cap_line(name, 0, lanes[net], net)
+        cv.stack(lanes[net], highs[net], M3, M4, net)
+    for net in order:
+        cv.vwire(M3, lanes[net], lows[net], highs[net], 0.3, net)
 
-    # bottom plates on ground: one Metal4 line a row of caps, tied to the spine
-    for row in range(3):
-        members = [name for name, cap in caps.items() if cap["row"] == row and MIMS[name][2] == "VSS"]
-        if not members:
-            continue
-        y = snap(caps[members[0]]["y"] + 1.3)
-        far = max(caps[name]["x"] for name in members) + 6
-        cv.hwire(M4, y, spine, far, 0.3, "VSS")
-        cv.stack(spine, y, M3, M4, "VSS")
-        for name in members:
-            for side in (-6, 6):
-                cv.stack(caps[name]["x"] + side, y, M4, M5, "VSS", pads=False)
-
-    # supply and ground labels
+    # supply label
     cv.label(M3, *amp_ends["VDD"], "VDD")
     cv.label(M3, spine, 100.0, "VSS")
 
@@ -1113,30 +1332,38 @@ def main():
     chopper_ends = route_chopper(cv, chopper)
 
     print("frontend: gain switches")
-    gain, gain_ties = draw_gain(cv, chopper[1]["VSS"].x1 + GAIN_GAP, CHOPPER[1])
+    gain, gain_ties, cl51_end = draw_gain(cv, chopper[1]["VSS"].x1 + GAIN_GAP, CHOPPER[1])
 
     print("frontend: feedback string")
     string_nodes, rail = draw_string(cv, *STRING_AT)
 
+    print("frontend: side bank and rres")
+    caps = {}
+    side = draw_bank(cv, SIDE_BANK, *SIDE_BANK_AT, caps)
+    kind, w, l, bends = RESISTORS["rres"]
+    rres = resistor(cv, kind, *RRES_AT, w, l, bends)
+
     print("frontend: amplifier")
-    axis = snap(gain_ties["p"].x1 + AMP_GAP + amp_reach())
+    axis = snap(max(gain_ties["p"].x1, rail.x1 + 0.7, side[2] + 0.6) + AMP_GAP + amp_reach())
     amp = draw_amp(cv, axis, CHOPPER[1])
     amp_ends = route_amp(cv, axis, amp)
 
-    print("frontend: MIM bank")
-    caps, bank = draw_bank(cv, *BANK_AT)
+    print("frontend: top bank")
+    level = snap(max(side[3], cv.cell.dbbox().top) + BANK_GAP)
+    top_bank = draw_bank(cv, TOP_BANK, 0, level, caps)
+    bias_bank = draw_bank(cv, BIAS_BANK, snap(top_bank[2] + BIAS_GAP), level, caps)
 
-    # rbf and rbf2 lie along the bottom edge, turned so that both ends of each face the right edge
-    print("frontend: resistors")
-    kind, w, l, bends = RESISTORS["rres"]
-    rres = resistor(cv, kind, *RRES_AT, w, l, bends)
-    rbf = {}
-    for index, name in enumerate(("rbf", "rbf2")):
+    # rbf, rbf2 and rft lie along the bottom edge, turned so that both ends of each face the right edge
+    print("frontend: bias resistors")
+    right = max(cv.cell.dbbox().right, bias_bank[2])
+    bottom = {}
+    for index, name in enumerate(("rbf", "rbf2", "rft")):
         kind, w, l, bends = RESISTORS[name]
-        rbf[name] = resistor(cv, kind, bank[2] - 2.0, CHOPPER[1] - 8.0 - index * 8.0, w, l, bends, rotation=90)
+        bottom[name] = resistor(cv, kind, right - 2.0, CHOPPER[1] - 8.0 - index * 8.0, w, l, bends, rotation=90)
 
     print("frontend: routes")
-    route_top(cv, axis, (chopper, chopper_ends, gain, gain_ties, string_nodes, rail, amp, amp_ends, rres, rbf, caps, bank))
+    route_top(cv, (chopper, chopper_ends, gain, gain_ties, cl51_end, string_nodes, rail, amp, amp_ends, rres, bottom,
+                   caps, top_bank, bias_bank))
 
     # check for shorts before writing, so that make never keeps a shorted layout
     print("frontend: checking for shorts")

@@ -159,7 +159,7 @@ TOP_BANK = [[["cl51a"], ["cl51b"]], [["cc1"], ["cc2"], ["ccx"]]]
 BIAS_BANK = [[["cft", "cbf2", "cbf"]]]
 
 # Top plates 3.6 um apart coupled 5.6 fF from OUT into nsink, which left a slow tail on the settling,
-# so the bias filter caps keep this gap from the output caps.
+# so the bias filter caps keep this gap from the output caps, and csrc keeps it from the reservoirs.
 BIAS_GAP = 10.0
 
 # Block origins and gaps (um). The gain switches follow the chopper row, the amplifier the gain
@@ -1033,10 +1033,13 @@ def cap_extent(name):
     return 2 * snap(MIMS[name][0] / 2) + 3.2
 
 
-def draw_bank(cv, bank, x, y, caps):
-    """Places a bank's caps, rows from y up and columns from x right. Returns the bank's extent."""
+def draw_bank(cv, bank, x, y, caps, gaps=()):
+    """Places a bank's caps, rows from y up and columns from x right. Returns the bank's extent.
+
+    gaps gives the space over each row, 2 um where it gives none.
+    """
     bottom, right = y, x
-    for columns in bank:
+    for index, columns in enumerate(bank):
         heights = [sum(cap_extent(name) for name in column) + 2.0 * (len(column) - 1) for column in columns]
         height = max(heights)
         left = x
@@ -1051,8 +1054,8 @@ def draw_bank(cv, bank, x, y, caps):
                 level += size + 2.0
             left += width + 2.0
         right = max(right, left - 2.0)
-        bottom += height + 2.0
-    return (x, y, right, bottom - 2.0)
+        bottom += height + (gaps[index] if index < len(gaps) else 2.0)
+    return (x, y, right, bottom - (gaps[-1] if len(gaps) >= len(bank) else 2.0))
 
 
 def route_top(cv, blocks):
@@ -1339,7 +1342,7 @@ def main():
 
     print("frontend: side bank and rres")
     caps = {}
-    side = draw_bank(cv, SIDE_BANK, *SIDE_BANK_AT, caps)
+    side = draw_bank(cv, SIDE_BANK, *SIDE_BANK_AT, caps, gaps=[BIAS_GAP])
     kind, w, l, bends = RESISTORS["rres"]
     rres = resistor(cv, kind, *RRES_AT, w, l, bends)
 

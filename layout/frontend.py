@@ -158,7 +158,7 @@ SIDE_BANK = [[["csrc"], ["cvcm"], ["cinn"]], [["cres_b1"], ["cres_b2"]], [["cres
 TOP_BANK = [[["cl51a"], ["cl51b"]], [["cc1"], ["cc2"], ["ccx"]]]
 BIAS_BANK = [[["cft", "cbf2", "cbf"]]]
 
-# Top plates 3.6 um apart coupled 5.6 fF from OUT into nsink, which left a slow tail on the settling,
+# Top plates 2 um apart coupled 5.6 fF from OUT into nsink, which left a slow tail on the settling,
 # so the bias filter caps keep this gap from the output caps, and csrc keeps it from the reservoirs.
 BIAS_GAP = 10.0
 

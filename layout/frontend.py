@@ -136,7 +136,7 @@ MIMS = {
     "cres_b2": (57.7, "reservoir_b", "VSS"),
     "cres_t1": (57.7, "reservoir_t", "VSS"),
     "cres_t2": (57.7, "reservoir_t", "VSS"),
-    "csrc": (55, "src", "VSS"),
+    "csrc": (55, "src", "VCM"),
     "cvcm": (51.6, "VCM", "VSS"),
     "cinn": (18, "inn", "VSS"),
     "cbf": (81.6, "nbias", "VSS"),
@@ -1094,7 +1094,8 @@ def route_top(cv, blocks):
         members = [name for column in row for name in column]
         y = cap_line(members[-1], 1.3, spine, "VSS")
         for name in members[:-1]:
-            cap_line(name, 1.3, caps[name]["x"], "VSS")
+            if MIMS[name][2] == "VSS":
+                cap_line(name, 1.3, caps[name]["x"], "VSS")
         lines.append(y)
     for name in ("cft", "cbf2", "cbf"):
         lines.append(cap_line(name, -1.3, spine, "VSS"))
@@ -1131,6 +1132,10 @@ def route_top(cv, blocks):
     x = snap(caps["cvcm"]["x"] + 3)
     cap_line("cvcm", 0, x, "VCM")
     riser(x, vcm_y, caps["cvcm"]["y"], "VCM")
+
+    # source capacitor's bottom plate to the VCM riser
+    y = cap_line("csrc", -1.3, x, "VCM")
+    cv.stack(x, y, M3, M4, "VCM")
 
     # chopper output to the pair, source node to its capacitor
     x, start = chopper_ends["amp_p"]

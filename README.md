@@ -56,7 +56,7 @@ own configuration, and three of the four planted faults.
 ## Getting started
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and Icarus Verilog's libvvp
-(for `d_cosim`), Icarus Verilog, and Python 3 with numpy, scipy and pytest (the Debian packages
+(for `d_cosim`), Icarus Verilog, KLayout 0.30 (for the drawn front end), and Python 3 with numpy, scipy and pytest (the Debian packages
 python3-numpy, python3-scipy and python3-pytest; `make` installs them with apt-get when it runs as
 root and they are missing). The project's sign-off is the `signoff` command, which the project
 needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -79,7 +79,11 @@ Other targets:
 |---|---|
 | `make signoff` | `signoff run signoff/larch_pile.toml`, every row at every corner, with the mismatch run and the planted fault |
 | `make latch` | the trip latch started from each state and reset in mid-discharge, at three corners, recorded in `doc/runs/latch.txt` |
-| `.ci/run` | what CI runs: the tests, then `signoff run` on every configuration in `signoff/` |
+| `make model` | the noise estimate at typical, from the blocks' .noise runs |
+| `make range` | the whole circuit at both ends of both ranges at three corners, the normal measurement at typical, and the ripple at six phases, recorded in `doc/runs/range.txt` (about 2 hours on 4 cores) |
+| `make crossings` | each block's shortest bench at four crossings of supply, temperature and passives, with the short window and the pedestal cases, recorded in `doc/runs/crossings.txt` (about 1.5 hours on 3 cores) |
+| `make layout` | draws the front end from IHP's PCells into `build/layout/frontend.gds` (KLayout) |
+| `.ci/run` | what CI runs: the tests, the layout, then `signoff run` on every configuration in `signoff/` |
 
 CI's wall time on 8 cores was 1285 s (21.4 minutes) for that run, with an empty HOME and
 nothing beside the clone: the 90 offset samples take about 13 minutes and the three whole-circuit

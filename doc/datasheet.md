@@ -42,6 +42,7 @@ The IP makes these demands of the chip around it. The benches drive it exactly s
 | IREF | 5 uA into the pin |
 | CLK | 500 kHz with a 50 % duty cycle (the benches use 2 ns edges through 100 Ohm) |
 | DOUT, FRAME | up to 2 pF of load each |
+| Power-up | discard the readings of the first 3 ms after IREF and VDD are applied, while the discharge sink's gate filter settles to 0.01 % |
 
 GAIN13 and SHORT are registered at the start of each cycle (the rising CLK edge at which FRAME
 rises). A change of either pin takes effect at the next cycle. When you change GAIN13, change VREF

@@ -16,7 +16,7 @@ itself. `make layout` writes `build/layout/frontend.gds`, which is never committ
 | gain switches | right of the chopper row | g51 and g13 transmission gates with their PMOS in a well on VCM, then the gain-51 capacitor's switch scl and keeper kcl |
 | feedback string | over the chopper row and the gain switches | 63 rppd units of 6 x 2 um in three serpentine rows, a dummy at each row end |
 | rres | left edge, over the string | bends standing upright, ends at the bottom |
-| side bank | over the string, right of rres | csrc, cvcm and cinn, then the reservoir caps, then cl1 and cl2 |
+| side bank | over the string, right of rres | csrc (bottom plate on VCM through its own Metal4 line to the VCM riser), cvcm and cinn, then the reservoir caps, then cl1 and cl2 |
 | amplifier | lower right | rows from the tail (bottom) to the gate capacitors of the bias diodes (top), see below |
 | top bank | top | cl51a and cl51b, over them cc1, cc2 and ccx |
 | bias column | top right | cft, cbf2 and cbf |

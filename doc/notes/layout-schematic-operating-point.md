@@ -16,8 +16,8 @@ decide whether that converges. Nothing in the circuit changed at DC.
 
 ## Fix
 
-None in the schematic, which must stay free of ideal elements for LVS. The extracted layout
-converges at all three corners. The models configuration still runs fe_settle on the schematic, and
-`signoff sim signoff/larch_pile.toml fe_step --corner slow` gives no value there for the same reason
-(commit b1e5f8a). That row stays without a figure at slow until the configuration takes the front
-end's layout.
+fe_step now runs at reltol 1e-5 instead of 3e-6, at which the operating point converges at the
+slow corner on the schematic as well as on the extracted layout (fe-step-operating-point.md). The
+models configuration now takes the front end's layout, so fe_settle runs on the extracted netlist:
+779, 802 and 642 ns at typical, slow and fast (`signoff sim signoff/larch_pile.toml fe_step`,
+extracted layout, before the commit that took the layout into the configuration).

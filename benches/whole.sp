@@ -11,7 +11,8 @@
 * The ripple starts after the first cycle's last trip and 5 us before the second cycle, at a
 * share of its own period set by phase.
 .param cycle={short ? 120u : 498u}
-.param ripple_on={cycle + phase*333.33n}
+.param ripple_delay={phase}
+.param ripple_on={cycle + ripple_delay*333.33n}
 * The floating 2 mV reference source stopped the run on 'timestep too small' at 1e-13 A; 1 TOhm
 * from every node to ground and a 1 pA current tolerance let it through. At typical the reading
 * moves by 0.013 uV between reltol 1e-4 with a 1e-16 C charge tolerance and reltol 2e-4 without

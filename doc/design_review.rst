@@ -266,3 +266,86 @@ The reviewer found the reservoirs, the groups and the reset while RST_N is low s
      - low
      - The plan now gives the measured 1.73 mA.
      - whole (supply_current)
+
+Review of the range, crossing and noise changes
+-----------------------------------------------
+
+The plan was read again after the pedestal moved from VCM to VCMS, Cs, Cp, Cint and Idis were
+doubled, the discharge sink was cascoded behind a slower gate filter, and the source-node
+capacitor was returned to VCM. The first part of the table holds the reviewer's findings, the
+second part the failing cases of the runs that led to these changes, each with the run that now
+covers it. Runs marked "schematic" used the schematic netlists of every block, and runs marked
+"extracted" used the drawn front end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR32
+     - In gain 13 the same trip spread is referred to an input four times larger, so the ripple
+       shift at -10 mV needs about 56 dB of preamp gain at 3 MHz, against 42 to 50 dB.
+     - high
+     - None yet. The comparator referred to VG, its filtered bias with gate ties, the smaller
+       input pair and the doubled Cs each reduced the trip spread, but the gain-13 shift was not
+       recorded after each of them, and it still misses.
+     - ``make range`` (gain13), recorded in ``runs/range.txt``; listed in signoff/pending with its
+       best figure
+   * - DR33
+     - With Cp charged from VCM, which carries the string's signal current through the chip's
+       1 kOhm, each slot's input reached the next slot's pedestal.
+     - high
+     - Cp (112 fF) takes its charge from VCMS, which no signal current reaches.
+     - ``make range`` (gain51 at both ends, every corner)
+   * - DR34
+     - A wide comparator input pair on VG couples the ripple through its gate-drain
+       capacitance into the summing node, and its gate current loads VG when hot.
+     - medium
+     - The input pair is 8 um by 0.5 um.
+     - trip bench at every corner in CI (trip_ripple, trip_single_pulse)
+   * - DR35
+     - Stray capacitance of the source node to a net that follows VDD puts ripple into the
+       input slot alone.
+     - medium
+     - The source-node capacitor returns to VCM, and the front end is simulated from its
+       extracted layout.
+     - whole (ripple_shift) at every corner on the extracted front end
+   * - DR36
+     - Without a cascode the sink's output resistance lets its drain voltage modulate Idis.
+     - medium
+     - Both sink parts are cascoded, with the cascode gate 0.15 V above the sink gate behind its
+       own filter.
+     - ``make range``; whole at every corner
+   * - DR37
+     - The sink gate filter settles in about 3 ms after power-up, longer than a measurement.
+     - low
+     - The datasheet asks the host to discard the readings of the first 3 ms. A power-up run
+       has not been made.
+     - datasheet (integration requirements)
+   * - DR38
+     - VCMS carries the parked Idis and Cp's charge, about 0.2 uA in all, and so sits
+       millivolts away from VCMI during the integration. Each transfer adds
+       (Cs + Cp)(VCMS - VG), about 1.8 fC.
+     - medium
+     - The term is the same in the three slots and cancels in the reading. The error model must
+       take VCMS - VG from a switching run, or model_agreement will miss.
+     - not yet covered (model)
+   * - DR39
+     - The pedestal of 85 fC adds to the signal's charge, so VO falls by about 0.41 V at
+       +2.5 mV and 0.44 V at +10 mV in gain 13, against the 0.40 V of the plan, and reaches
+       about 0.30 V with bcs resistors.
+     - medium
+     - None yet. The runs at the range ends at every corner judge whether the OTA still holds
+       there.
+     - ``make range`` (gain51 and gain13 at both ends, every corner)
+   * - DR40
+     - A change of the bias between slots changes Idis by a fraction of its filtered value, and
+       a reading at 1 mV moves by about 6 mV times that fraction.
+     - medium
+     - The whole bench starts from the operating point at the mean supply, with the ripple in
+       the second cycle, so the filter sees the mean.
+     - whole (ripple_shift) at every corner; ``make range`` (phase)

@@ -80,8 +80,8 @@ Other targets:
 | `make signoff` | `signoff run signoff/larch_pile.toml`, every row at every corner, with the mismatch run and the planted fault |
 | `make latch` | the trip latch started from each state and reset in mid-discharge, at three corners, recorded in `doc/runs/latch.txt` |
 | `make model` | the noise estimate at typical, from the blocks' .noise runs |
-| `make range` | the whole circuit at both ends of both ranges at three corners, the normal measurement at typical, and the ripple at six phases, recorded in `doc/runs/range.txt` (about 2 hours on 4 cores) |
-| `make crossings` | each block's shortest bench at four crossings of supply, temperature and passives, with the short window and the pedestal cases, recorded in `doc/runs/crossings.txt` (about 1.5 hours on 3 cores) |
+| `make range` | the whole circuit at both ends of both ranges at three corners, the normal measurement at typical, and the ripple at six phases, recorded in `doc/runs/range.txt`; the four sweeps run side by side, `JOBS` runs each |
+| `make crossings` | each block's shortest bench at four crossings of supply, temperature and passives, with the short window and the pedestal cases, recorded in `doc/runs/crossings.txt`; the five sweeps run side by side, `JOBS` runs each |
 | `make layout` | draws the front end from IHP's PCells into `build/layout/frontend.gds` (KLayout) |
 | `.ci/run` | what CI runs: the tests, the layout, then `signoff run` on every configuration in `signoff/` |
 

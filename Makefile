@@ -101,8 +101,12 @@ crossings-record:
 	   done; } > doc/runs/crossings.txt
 	@cat doc/runs/crossings.txt
 
-# front-end layout from IHP's PCells
-layout: build/layout/frontend.gds
+# front-end layout from IHP's PCells, and its extraction with the fingers joined for the benches
+layout: build/layout/frontend.gds build/extracted/frontend.merged.spice
+
+build/extracted/frontend.merged.spice: build/layout/frontend.gds layout/merge_fingers.py
+	signoff extract signoff/frontend.toml frontend
+	$(PYTHON) layout/merge_fingers.py build/extracted/frontend.spice $@
 
 build/layout/frontend.gds: layout/frontend.py layout/drawing.py layout/parts.py
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" || { echo "error: PDK_ROOT must point at a folder holding ihp-sg13g2"; exit 1; }

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan in ``architecture.rst`` was read three times by reviewers who had no part in it and got
-only the specification and the plan. Each finding below gives its failing case, its severity, the
+The plan in ``architecture.rst`` was read five times, before the design and after each change of
+the architecture, by reviewers who had no part in it and got only the specification and the plan. Each finding below gives its failing case, its severity, the
 fix now in the plan or the circuit (or why there is none), and the run that covers it. No limit of
 the specification was eased. A finding marked "not yet covered" has its entry in
 ``signoff/pending``.
@@ -237,30 +237,27 @@ The reviewer found the reservoirs, the groups and the reset while RST_N is low s
        ON PMOS switches' current does not. At the fast process, 85 C and 1.14 V the offset bench
        reads -7.3 uV against 5 uV (0.6 uV at 1.26 V).
      - high
-     - Still open. The return needs a gate level that does not follow VDD, or the source-path
-       PMOS area must shrink.
-     - offset at fast with 1.14 V (a crossing run, outside CI); listed in signoff/pending
+     - The return takes its gate from a level that does not follow VDD (revisited below).
+     - ``make crossings`` (offset), see DR27 below
    * - DR28
      - VCMI and VCMS follow the rppd corner (0.68 to 0.84 V), the pedestal covers -2.5 mV by only
        6 % at res_bcs and cold, and a 1 % difference between the two 60 uA taps would use that up.
      - high
-     - Still open. The OTA kept 64 dB at VO = 0.31 V in that crossing, but the negative end of the
-       range has not been simulated. Feeding both taps from one branch and a larger Cp are the
-       candidate fixes.
-     - not yet covered; listed in signoff/pending
+     - The pedestal was raised to about 1.3 times the charge of -2.5 mV (revisited below).
+     - ``make crossings`` (pedestal), see DR28 below
    * - DR29
      - The inverter threshold moves by 0.43 to 0.56 of VDD, so 42 dB of preamp leaves up to 110 uV
        of trip ripple and 3.1 uV of reading at 1 mV.
      - medium
      - The whole bench's ripple shift is 0.44 to 2.12 uV at one ripple phase. A sweep of the phase
        is still to run.
-     - whole (one phase); the phase sweep is listed in signoff/pending
+     - trip bench in CI; ``make range`` (phase), see DR44 below
    * - DR30
      - At +2.5 mV with cap_wcs, res_wcs and 85 C the short discharge takes about 17.3 us of the
        18 us window.
      - medium
-     - Still open. A 10-clock window would make the short cycle 126 us.
-     - not yet covered; listed in signoff/pending
+     - Idis is 0.6 of its normal value in the short measurement (revisited below).
+     - ``make crossings`` (window), see DR30 below
    * - DR31
      - The block table added up to 2.2 mA and left out the taps.
      - low
@@ -349,3 +346,65 @@ covers it. Runs marked "schematic" used the schematic netlists of every block, a
      - The whole bench starts from the operating point at the mean supply, with the ripple in
        the second cycle, so the filter sees the mean.
      - whole (ripple_shift) at every corner; ``make range`` (phase)
+   * - DR41
+     - The whole bench read +2.4 mV about 20 uV low at typical, and -2.5 mV +14.1 uV high after
+       the noise rework, a gain error of about -0.56 % in the input slot alone.
+     - high
+     - The string's current moves VCM in every source half, and behind the 10 kOhm source the
+       4.5 pF source-node capacitor made the node lag VCM. It now returns to VCM.
+     - ``make range`` (gain51): -6.1 to +4.0 uV at both ends and three corners (schematic);
+       rows range_g51_reading and range_g51_ripple at fast in CI (extracted front end)
+   * - DR42
+     - The ripple shift at 1.000 mV was +27 uV at ss, 1.14 V, 85 C with wcs passives, and -23 uV
+       at ff, 1.26 V, 85 C with wcs passives.
+     - high
+     - Mended by the changes above (comparator on VG, filtered comparator bias, small input
+       pair, doubled Cs, cascoded sink).
+     - ``make crossings`` (whole): -1.25 to +0.04 uV at three crossings (schematic)
+   * - DR43
+     - The ripple shift at -9 mV in gain 13 was +209 uV at typical.
+     - high
+     - Reduced by the same changes to +6.2 uV at typical and +7.5 uV at slow at -10 mV, still
+       above 5 uV (see DR32).
+     - row range_g13_ripple at slow in CI; listed in signoff/pending with its best figure
+   * - DR44
+     - The ripple shift depends on where each trip lands against the ripple, so a few inputs
+       pass by chance.
+     - high
+     - The trip bench steps the trip across one ripple period in 12 steps at every corner, and
+       the whole bench was run at six ripple phases.
+     - trip bench in CI (trip_ripple, trip_single_pulse); ``make range`` (phase)
+   * - DR45
+     - In the normal measurement DOUT made three more pulses of about 4 ns after the input slot's
+       trip under ripple.
+     - high
+     - The comparator trips on VG with the latch gating DOUT. The reading script fails a cycle
+       that has more than three DOUT pulses.
+     - trip_single_pulse in CI (both measurements, 12 phases, every corner); ``make range``
+       (normal)
+   * - DR46
+     - The noise row was expected to miss at -2.5 mV, 4.8 to 5.0 uV from the front end alone.
+     - high
+     - The front end was reworked for noise (notes/fe-noise-rework.md) and Cs, Cp, Cint and
+       Idis were doubled.
+     - noise in CI at every corner (model); ``make crossings`` gives 5.13 uV at ss, 1.14 V,
+       -20 C with bcs passives, listed in signoff/pending
+   * - DR27
+     - (Revisited.) Residual offset -7.3 uV at ff, 85 C, 1.14 V.
+     - high
+     - The tunnelling return takes its gate from a level that does not follow VDD.
+     - ``make crossings`` (offset): -3.7 to -2.1 uV there; +7.4 to +9.9 uV at ff, 1.26 V, 85 C
+       with wcs passives, listed in signoff/pending
+   * - DR28
+     - (Revisited.) The pedestal's margin at -2.5 mV at res_bcs and cold with the taps
+       mismatched.
+     - high
+     - The pedestal comes from VCMS with Cp of 112 fF.
+     - ``make crossings`` (pedestal): at ss, 1.14 V, -20 C with bcs passives, nominal and two
+       mismatch samples, Tx is 0.65 to 1.27 us and the reading within 2.1 uV (schematic)
+   * - DR30
+     - (Revisited.) The short window at +2.5 mV with cap_wcs, res_wcs and 85 C.
+     - medium
+     - Idis is 0.6 of its normal value in the short measurement.
+     - ``make crossings`` (window): Tx is 14.9 to 15.3 us of the 18 us window, nominal and three
+       mismatch samples at ss, 1.14 V, 85 C with wcs passives (schematic)

@@ -94,8 +94,18 @@ output moves under the ripple by about -1.4 uV at the input at typical (still se
 The trip point at the phases where the three trips fall is the likely source, which the larger
 front-end error used to offset in part. That was not checked.
 
+## Crossings
+
+The model bench at the crossings (`make crossings`, commit 1711f4c, schematic .noise) reads
+4.71 uV at ss, 1.14 V, 85 C with wcs passives, 4.89 uV at ff, 1.14 V, 85 C with bcs passives,
+4.44 uV at ff, 1.26 V, 85 C with wcs passives, and 5.13 uV at ss, 1.14 V, -20 C with bcs
+passives, against 5 uV. In the last the bcs capacitors make Cs 0.45 pF, so each transfer carries
+less signal, and the front end (3.71 uV), the 10 kOhm source (2.52 uV) and the count (1.61 uV)
+lead. That case is not mended and stands in signoff/pending.
+
 ## Not run
 
-The error model and the weighted noise row, the offset bench's 30-sample run at each corner
-(three samples at typical and fast were run), a sweep of the ripple phase, and fe_step and
-fe_loop at the other crossings (fast process cold, and passives against transistors).
+At the time of the rework, the error model and the weighted noise row, the offset bench's
+30-sample run at each corner (three samples at typical and fast were run), a sweep of the ripple
+phase, and fe_step and fe_loop at the other crossings had not been run. They have been run since,
+in CI, `make range` and `make crossings`.

@@ -31,3 +31,13 @@ a negative offset):
 The offset bench, nominal devices, reads -3.1 uV at the fast process, 85 C and 1.14 V, 1.2 uV at
 the fast corner, -0.5 uV at typical and 0.2 uV at slow. The level follows the rppd corner, which
 moves the return by about a quarter at the fast corner, and the return is not trimmed.
+
+## Crossings
+
+`make crossings` (commit 1711f4c, schematic, three mismatch samples a crossing) reads -3.7 to
+-2.1 uV at the fast process, 85 C and 1.14 V with bcs passives, so the case above is mended. At
+the fast process, 85 C and 1.26 V with wcs passives it reads +7.4 to +9.9 uV, against 5 uV. The
+return level is IREF times an rppd resistor, so the wcs resistor corner raises it, and the return
+then gives more current than the switches draw. No fix is made yet. A level taken from a device
+of the same kind as the switches' gates, rather than from a resistor, would follow the process
+and not the resistor corner. The case stands in signoff/pending.

@@ -14,9 +14,9 @@
 .param vdd=1.2
 * The floating 2 mV reference source stopped some samples on 'timestep too small'; 1 TOhm from
 * every node to ground and a 1 pA current tolerance let them through. A charge tolerance of
-* 1e-15 C and reltol 1e-4 let through the samples that stop at the clamp diode on VQ or at IREF
-* just after a clock edge (doc/notes/top-offset-timestep.md).
-.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-15
+* 1e-15 C, reltol 1e-4 and a truncation tolerance of 3 let through the samples that stop just
+* after a clock edge at the clamp diode on VQ, at IREF or at VIN (doc/notes/top-offset-timestep.md).
+.options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 rshunt=1e12 chgtol=1e-15 trtol=3
 
 * supply
 vsupply vdd 0 dc {vdd}

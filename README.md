@@ -95,9 +95,11 @@ runs about 9 minutes after them.
 |---|---|
 | `ip/` | one subcircuit a file: `inprot`, `chopper`, `fe_amp`, `frontend`, `int_ota`, `integrator`, `discharge`, `comparator`, `phasegen` and the analog top `larch_pile` |
 | `rtl/sequencer.sv` | the sequencer |
-| `benches/` | ngspice decks (`fe_step`, `fe_loop`, `int_loop`, `offset`, `whole`, `latch`) and `measure.py`, which turns their waveforms into figures |
-| `signoff/` | the configuration, the locked limits and the list of open items |
-| `tests/` | tests of `measure.py` (`cases/` holds their input files) and the planted faults (`faults/`) |
+| `layout/` | the KLayout script that draws the front end from IHP's PCells (`frontend.py` with `parts.py` and `drawing.py`), its picture (`snapshot.py`) and the finger merge of its extraction (`merge_fingers.py`) |
+| `benches/` | ngspice decks (`fe_step`, `fe_loop`, `int_loop`, `offset`, `whole`, `trip`, `latch`) and `measure.py`, which turns their waveforms into figures |
+| `model/` | the noise estimate, run as the `model` bench |
+| `signoff/` | the configurations (`larch_pile.toml` for the whole IP, `frontend.toml` for the drawn front end), their locked limits and the list of open items |
+| `tests/` | tests of `measure.py`, the model and the finger merge (`cases/` holds their input files), and the planted faults (`faults/`) |
 | `doc/` | the architecture, the design review, the datasheet, recorded runs and notes on each design failure |
 
 Read `doc/datasheet.md` before you place the IP: VCM needs 100 nF at its pad, and VREF must be

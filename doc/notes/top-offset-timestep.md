@@ -31,3 +31,11 @@ IREF (8.0 us). Each of reltol 1e-4, a charge tolerance of 1e-16 C and a truncati
 let both samples through, and the three gave residuals within 0.008 uV of each other (-0.37 and
 -0.75 uV). Sample 1, which ran before, moved by 0.001 uV at reltol 1e-4. The bench now runs at
 reltol 1e-4 with the charge tolerance of 1e-15 C, which costs about a quarter more time a sample.
+
+## Extracted front end
+
+With the extracted front end, slow samples 17 and 25 stopped at VIN and typical sample 25 at the
+clamp diode, again a few nanoseconds after a clock edge (CI run of commit b51a9a2). A truncation
+tolerance of 3 and reltol 5e-5 each let all three through, with residuals within 0.004 uV of each
+other (0.07, 0.16 and -0.03 uV), and trapezoidal integration stopped slow sample 25 again. The
+bench now adds the truncation tolerance of 3.

@@ -364,9 +364,9 @@ covers it. Runs marked "schematic" used the schematic netlists of every block, a
    * - DR43
      - The ripple shift at -9 mV in gain 13 was +209 uV at typical.
      - high
-     - Reduced by the same changes to +6.2 uV at typical and +7.5 uV at slow at -10 mV, still
-       above 5 uV (see DR32).
-     - row range_g13_ripple at slow in CI; listed in signoff/pending with its best figure
+     - Reduced by the same changes to +6.2 uV at typical, +7.5 uV at slow and +11.1 uV at fast
+       at -10 mV, still above 5 uV (see DR32).
+     - row range_g13_ripple at fast in CI; listed in signoff/pending with its figure
    * - DR44
      - The ripple shift depends on where each trip lands against the ripple, so a few inputs
        pass by chance.

@@ -2,9 +2,9 @@
 
 ## Symptom
 
-`make range` (commit 1711f4c, short measurement, schematic) reads a ripple shift of +7.49 uV at
--10 mV in gain 13 at the slow corner and +6.15 uV at typical, against 5 uV. At +10 mV the shift
-is 2.80 and 3.41 uV, and every gain-51 case stays within 2.4 uV.
+`make range` (commit 1711f4c, short measurement, schematic) reads a ripple shift of +11.1 uV at
+-10 mV in gain 13 at the fast corner, +7.49 uV at slow and +6.15 uV at typical, against 5 uV. At
++10 mV the shift is 1.6 to 3.4 uV, and every gain-51 case stays within 2.4 uV.
 
 ## Cause
 
@@ -19,4 +19,4 @@ quarter of the gain-51 one, or about 56 dB of preamp gain at 3 MHz, against 42 t
 None yet. The comparator already trips on VG, its bias copies are filtered with their gates tied
 to their sources, its input pair is small, and Cs was doubled, each of which reduced the trip
 spread. A third preamp stage or a larger first-stage gain at 3 MHz is the candidate. The case is
-a row of the project's configuration (range_g13_ripple, at slow) and stands in signoff/pending.
+a row of the project's configuration (range_g13_ripple, at fast) and stands in signoff/pending.

@@ -97,3 +97,35 @@ The supply ripple in the whole-circuit bench is 50 mVpp, 3 MHz, with 1 ns edges,
 offset row holds 30 mismatch samples at each corner. Rows the project has not built yet (the
 error model's noise and agreement rows, and the sequencer's logic rows) are listed in
 `signoff/pending`.
+
+## Over the range and at the crossings
+
+These figures come from `make range` and `make crossings` on the schematic netlists of every
+block (commit 1711f4c, recorded in `doc/runs/range.txt` and `doc/runs/crossings.txt`). Each cell
+gives the reading error, then the ripple shift, in uV, short measurement. The reading row of the
+specification (10 uV) holds at 1.000 mV in gain 51, and the ripple row (5 uV) everywhere.
+
+| Input | Typical | Slow | Fast |
+|---|---|---|---|
+| +2.5 mV, gain 51 | -6.06, -0.90 | -3.13, -0.38 | -6.11, -0.47 |
+| -2.5 mV, gain 51 | +3.08, +0.87 | +1.51, -0.63 | +4.02, +2.40 |
+| +10 mV, gain 13 | -2.54, +3.41 | -0.39, +2.80 | -8.34, +1.64 |
+| -10 mV, gain 13 | +8.14, +6.15 | +11.34, +7.49 | +9.00, +11.08 |
+
+The ripple shift at -10 mV in gain 13 misses the 5 uV of the specification at every corner and
+stands in `signoff/pending` (see `doc/notes/top-gain13-ripple.md`). At typical the ripple started
+0 to 5/6 of its period later, in steps of 1/6, gives shifts of -1.99 to +2.33 uV at 1.000 mV and
+-2.03 to +1.75 uV at -2.5 mV. The normal 0.5 ms measurement was not completed in `make range`.
+
+| Crossing | Reading at 1.000 mV, shift | Residual offset, 3 samples | Noise (model) |
+|---|---|---|---|
+| ss, 1.14 V, 85 C, passives wcs | -1.84, +0.04 uV | -0.47 to -0.28 uV | 4.71 uV |
+| ff, 1.14 V, 85 C, passives bcs | -5.15, -0.33 uV | -3.70 to -2.14 uV | 4.89 uV |
+| ss, 1.14 V, -20 C, passives bcs | -2.18, -1.25 uV | 0.28 to 0.35 uV | 5.13 uV |
+| ff, 1.26 V, 85 C, passives wcs | +8.26, +0.50 uV | +7.41 to +9.93 uV | 4.44 uV |
+
+The residual offset at ff, 1.26 V, 85 C with wcs passives and the noise at ss, 1.14 V, -20 C with
+bcs passives miss their rows and stand in `signoff/pending`. The longest short discharge, +2.5 mV
+at ss, 1.14 V, 85 C with wcs passives, ends at 14.9 to 15.3 us of the 18 us window, and the
+shortest, -2.5 mV at ss, 1.14 V, -20 C with bcs passives, at 0.65 to 1.27 us, nominal and with
+mismatch.

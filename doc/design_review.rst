@@ -373,15 +373,16 @@ covers it. Runs marked "schematic" used the schematic netlists of every block, a
      - high
      - The trip bench steps the trip across one ripple period in 12 steps at every corner, and
        the whole bench was run at six ripple phases.
-     - trip bench in CI (trip_ripple, trip_single_pulse); ``make range`` (phase)
+     - trip bench in CI (trip_ripple, trip_single_pulse); ``make range`` (phase): -2.03 to
+       +2.33 uV over six phases at 1.000 and -2.5 mV, typical (schematic)
    * - DR45
      - In the normal measurement DOUT made three more pulses of about 4 ns after the input slot's
        trip under ripple.
      - high
      - The comparator trips on VG with the latch gating DOUT. The reading script fails a cycle
        that has more than three DOUT pulses.
-     - trip_single_pulse in CI (both measurements, 12 phases, every corner); ``make range``
-       (normal)
+     - trip_single_pulse in CI (both measurements, 12 phases, every corner); the normal
+       measurement runs of ``make range`` were stopped before they ended (listed)
    * - DR46
      - The noise row was expected to miss at -2.5 mV, 4.8 to 5.0 uV from the front end alone.
      - high
@@ -400,7 +401,7 @@ covers it. Runs marked "schematic" used the schematic netlists of every block, a
        mismatched.
      - high
      - The pedestal comes from VCMS with Cp of 112 fF.
-     - ``make crossings`` (pedestal): at ss, 1.14 V, -20 C with bcs passives, nominal and two
+     - ``make crossings`` (pedestal): at ss, 1.14 V, -20 C with bcs passives, nominal and three
        mismatch samples, Tx is 0.65 to 1.27 us and the reading within 2.1 uV (schematic)
    * - DR30
      - (Revisited.) The short window at +2.5 mV with cap_wcs, res_wcs and 85 C.

@@ -25,33 +25,48 @@ SystemVerilog that is co-simulated with ngspice in every whole-circuit run.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet) through the
-project's sign-off configuration `signoff/larch_pile.toml`, in the run named below the table.
-The whole-circuit rows use the short measurement, 1.000 mV through 10 kOhm, gain 51, with the
-50 mVpp 3 MHz supply ripple on in the second of two cycles.
+The figures below come from `.ci/run` on a clean clone of commit b51a9a2 with an empty HOME, on
+2026-12-22. The front end is simulated from its extracted layout with the fingers joined
+(`build/extracted/frontend.merged.spice`), every other block from its schematic. The
+whole-circuit rows use the short measurement, 1.000 mV through 10 kOhm, gain 51, with the 50 mVpp
+3 MHz supply ripple on in the second of two cycles. The corners are typical (tt, 1.20 V, 27 C),
+slow (ss, 1.14 V, -20 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs).
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| fe_settle: front end to 0.05 % after a chopper step, gain 51 | at most 900 ns | 561 ns | 593 ns | 415 ns | fe_step |
-| fe_pm_g51: front-end phase margin, gain 51 | at least 60 deg | 86.1 deg | 86.7 deg | 85.7 deg | fe_loop |
-| fe_pm_g13: front-end phase margin, gain 13 | at least 60 deg | 73.9 deg | 77.0 deg | 70.3 deg | fe_loop |
-| residual_offset: 30 mismatch samples a corner | -5 to 5 uV | -0.68 to -0.31 uV | 0.16 to 0.23 uV | -2.04 to 0.20 uV | offset |
-| int_pm: integrator OTA, worst of reset and integrate | at least 60 deg | 77.6 deg | 78.1 deg | 76.0 deg | int_loop |
-| reading_1mv_typical, reading_1mv: reading of 1.000 mV minus 1.000 mV | -10 to 10 uV | -0.14 uV | 1.88 uV | 0.14 uV | whole |
-| ripple_shift: rippled cycle minus quiet cycle | -5 to 5 uV | 0.80 uV | 2.12 uV | 0.44 uV | whole |
-| supply_current: mean over the quiet cycle | at most 2.5 mA (typical) | 1.73 mA | 1.58 mA (not judged) | 1.88 mA (not judged) | whole |
-| noise, model_agreement | at most 5 uV rms; -1 to 1 % | not built yet | | | model |
-| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | no failure, unknown or violation; slack at least 0 ns | not built yet | | | seq_sim, seq_flow |
+| fe_settle: front end to 0.05 % after a chopper step, gain 51 | at most 900 ns | 610 ns | 709 ns | 673 ns | fe_step |
+| fe_pm_g51: front-end phase margin, gain 51 | at least 60 deg | 76.6 deg | 75.5 deg | 77.8 deg | fe_loop |
+| fe_pm_g13: front-end phase margin, gain 13 | at least 60 deg | 93.4 deg | 96.7 deg | 88.7 deg | fe_loop |
+| residual_offset: 30 mismatch samples a corner | -5 to 5 uV | -0.71 to 0.41 uV (29) | 0.05 to 0.19 uV (28) | 0.56 to 7.06 uV, missed | offset |
+| int_pm: integrator OTA, worst of reset and integrate | at least 60 deg | 80.9 deg | 81.8 deg | 78.3 deg | int_loop |
+| reading_1mv_typical, reading_1mv: reading of 1.000 mV minus 1.000 mV | -10 to 10 uV | -2.25 uV | -0.79 uV | 1.34 uV | whole |
+| ripple_shift: rippled cycle minus quiet cycle | -5 to 5 uV | -0.47 uV | 0.07 uV | -0.10 uV | whole |
+| supply_current: mean over a cycle | at most 2.5 mA (typical) | 2.14 mA | 1.95 mA (not judged) | 2.31 mA (not judged) | whole |
+| noise: one 0.5 ms reading, worst input (model estimate from .noise) | at most 5 uV rms | 4.49 uV | 4.61 uV | 4.83 uV | model |
+| trip_ripple (project row): trip spread over 12 ripple steps | at most 2 uV | 1.12 uV | 0.86 uV | 1.10 uV | trip |
+| trip_single_pulse (project row): extra DOUT pulses | 0 | 0 | 0 | 0 | trip |
+| range_g51_reading, range_g51_ripple (project rows), +2.5 and -2.5 mV | -10 to 10 uV; -5 to 5 uV | | | -4.11 and 5.14 uV; -0.82 and 1.98 uV | whole |
+| model_agreement, seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | not built yet | | | model, seq_sim, seq_flow |
 
-All figures come from one run: `.ci/run` on a clean clone of commit 1c64109 on 2026-12-22, whose
-`signoff run signoff/larch_pile.toml` ended SIGNOFF OPEN (every built row met, the open items
-listed), on the schematic netlists. The corners are typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V,
--20 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs). The planted fault
-`fe_miller_doubled` (Miller capacitor doubled in fe_amp) was caught by fe_settle in the same run.
+In that run three offset samples (typical 25, slow 17 and 25) stopped on 'timestep too small',
+so residual_offset had no value. Rerun with the truncation tolerance that the offset bench has
+taken since (commit 851ba9d), they read -0.03, 0.07 and 0.16 uV. The fast corner misses the
+5 uV of the specification on the extracted front end, and the row stands in `signoff/pending`
+with that figure. The range_g13_ripple row ran at slow in that run (6.71 uV, missed, listed) and
+runs at fast since. The planted fault `fe_miller_doubled` was not caught in that run, because it
+patched the schematic alone while the benches took the layout; it now patches the layout script as
+well. `signoff/frontend.toml` ended SIGNOFF PASS on commit 74ee9bf (DRC, LVS, extraction, the
+layout fault caught by LVS, and fe_settle_drawn of 779, 802 and 642 ns at typical, slow and fast
+on the sign-off's own extraction with a device a finger).
 
-The rows that are not built yet stand in `signoff/pending` with their reasons: the error model's
-noise and agreement rows, the sequencer's logic bench and flow rows, the drawn front end with its
-own configuration, and three of the four planted faults.
+CI's wall time for that run was 4345 s (72 minutes), against the 30 minutes aimed at. The 90
+offset samples took about 47 minutes of it, and the record sweeps of `make range` and `make
+crossings` ran beside it for part of the time, so it is not a clean figure. That item stands in
+`signoff/pending`.
+
+Over the range and at the crossings of supply, temperature and passives, see the datasheet and
+`doc/runs/`. The rows that are not built yet, and the figures that are not met, stand in
+`signoff/pending` with their reasons.
 
 ## Getting started
 
@@ -69,8 +84,8 @@ make test       # builds the sequencer and runs the tests of the project's measu
 ```
 
 `make reading` prints `error_uv` (the calibrated reading of 1.000 mV minus 1.000 mV),
-`shift_uv` (the rippled cycle minus the quiet one), `tx_us` and `idd_ma`. It takes about 9
-minutes (8.5 minutes for the typical whole-circuit run in the CI run below). The Makefile stops with a message when `PDK_ROOT`, ngspice, Icarus Verilog or signoff is
+`shift_uv` (the rippled cycle minus the quiet one), `tx_us` and `idd_ma`. It needs `make layout`
+first and takes about 15 to 20 minutes. The Makefile stops with a message when `PDK_ROOT`, ngspice, Icarus Verilog or signoff is
 missing, or when a run prints no figure.
 
 Other targets:
@@ -85,9 +100,6 @@ Other targets:
 | `make layout` | draws the front end from IHP's PCells into `build/layout/frontend.gds` (KLayout) |
 | `.ci/run` | what CI runs: the tests, the layout, then `signoff run` on every configuration in `signoff/` |
 
-CI's wall time on 8 cores was 1285 s (21.4 minutes) for that run, with an empty HOME and
-nothing beside the clone: the 90 offset samples take about 13 minutes and the three whole-circuit
-runs about 9 minutes after them.
 
 ## Layout
 

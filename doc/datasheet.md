@@ -71,32 +71,32 @@ sets the timing resolution. Discharge times in the short measurement are in the 
 
 ## Characteristics
 
-Gain-51 range, short measurement for the whole-circuit rows. Schematic netlists, the
+Gain-51 range, short measurement for the whole-circuit rows. The front end is simulated from its
+extracted layout with the fingers joined and every other block from its schematic, at the
 specification's corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, -20 C, passives wcs) and
 fast (ff, 1.26 V, 85 C, passives bcs).
 
 | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| fe_settle: front end to 0.05 % after a chopper step | at most 900 ns | 561 ns | 593 ns | 415 ns | fe_step |
-| fe_pm_g51: front-end phase margin, gain 51 | at least 60 deg | 86.1 deg | 86.7 deg | 85.7 deg | fe_loop |
-| fe_pm_g13: front-end phase margin, gain 13 | at least 60 deg | 73.9 deg | 77.0 deg | 70.3 deg | fe_loop |
-| residual_offset, 30 mismatch samples a corner | -5 to 5 uV | -0.68 to -0.31 uV | 0.16 to 0.23 uV | -2.04 to 0.20 uV | offset |
-| offset before subtraction (raw_uv, reported only) | none | -1077 to 1369 uV | -1024 to 1410 uV | -1156 to 1297 uV | offset |
-| int_pm: integrator OTA phase margin | at least 60 deg | 77.6 deg | 78.1 deg | 76.0 deg | int_loop |
-| reading of 1.000 mV minus 1.000 mV, with ripple | -10 to 10 uV | -0.14 uV | 1.88 uV | 0.14 uV | whole |
-| ripple shift, 50 mVpp 3 MHz on VDD | -5 to 5 uV | 0.80 uV | 2.12 uV | 0.44 uV | whole |
-| supply current, mean over the quiet cycle | at most 2.5 mA at typical | 1.73 mA | 1.58 mA | 1.88 mA | whole |
-| Toff, Tref, Tx at 1.000 mV, short measurement | | 8.20, 13.53, 10.87 us | 9.86, 15.83, 12.85 us | 6.81, 11.50, 9.15 us | whole (rippled cycle) |
+| fe_settle: front end to 0.05 % after a chopper step | at most 900 ns | 610 ns | 709 ns | 673 ns | fe_step |
+| fe_settle_drawn: the same on the sign-off's extraction, a device a finger | at most 900 ns | 779 ns | 802 ns | 642 ns | fe_step (frontend configuration) |
+| fe_pm_g51: front-end phase margin, gain 51 | at least 60 deg | 76.6 deg | 75.5 deg | 77.8 deg | fe_loop |
+| fe_pm_g13: front-end phase margin, gain 13 | at least 60 deg | 93.4 deg | 96.7 deg | 88.7 deg | fe_loop |
+| residual_offset, 30 mismatch samples a corner | -5 to 5 uV | -0.71 to 0.41 uV | 0.05 to 0.19 uV | 0.56 to 7.06 uV (missed) | offset |
+| offset before subtraction (raw_uv, reported only) | none | -3031 to 2632 uV over the three corners | | | offset |
+| int_pm: integrator OTA phase margin | at least 60 deg | 80.9 deg | 81.8 deg | 78.3 deg | int_loop |
+| reading of 1.000 mV minus 1.000 mV, with ripple | -10 to 10 uV | -2.25 uV | -0.79 uV | 1.34 uV | whole |
+| ripple shift, 50 mVpp 3 MHz on VDD | -5 to 5 uV | -0.47 uV | 0.07 uV | -0.10 uV | whole |
+| supply current, mean over a cycle | at most 2.5 mA at typical | 2.14 mA | 1.95 mA | 2.31 mA | whole |
+| noise, one 0.5 ms reading, worst input (model estimate from .noise) | at most 5 uV rms | 4.49 uV | 4.61 uV | 4.83 uV | model |
+| Tx at 1.000 mV, short measurement | | 9.60 us | 12.27 us | 8.18 us | whole (rippled cycle) |
 
-Every figure in this table comes from one run, `.ci/run` on a clean clone of commit 1c64109 on
-2026-12-22 (`signoff run signoff/larch_pile.toml`), on the schematic netlists. The noise rows
-(at most 5 uV rms over one 0.5 ms reading at gain 51) and the agreement of the error model with
-the transistors are not evaluated yet: the error model is not built.
-
-The supply ripple in the whole-circuit bench is 50 mVpp, 3 MHz, with 1 ns edges, on VDD. The
-offset row holds 30 mismatch samples at each corner. Rows the project has not built yet (the
-error model's noise and agreement rows, and the sequencer's logic rows) are listed in
-`signoff/pending`.
+The figures come from `.ci/run` on a clean clone of commit b51a9a2 on 2026-12-22, and
+fe_settle_drawn from `signoff run signoff/frontend.toml` on commit 74ee9bf. In that run three
+offset samples stopped on 'timestep too small'; rerun with the bench's present tolerances they
+read -0.03 to 0.16 uV. The residual offset at fast misses the specification on the extracted front
+end and stands in `signoff/pending`, as do the error model's agreement row and the sequencer's
+logic rows, which are not built yet.
 
 ## Over the range and at the crossings
 

@@ -24,3 +24,13 @@ and after). Removing the wiring capacitance from the per-finger netlist still ga
 difference comes from how the kit's models treat 100 one-finger devices against one 100-finger
 device, not from the wiring. Which one is closer to silicon has not been found, so both figures
 are reported, and fe_settle_drawn is judged on the per-finger netlist, which is the slower one.
+
+## Residual offset at the fast corner
+
+On this extraction the offset bench reads +0.56 to +7.06 uV over the 30 fast samples, against
+5 uV, while typical (-0.71 to +0.41 uV) and slow (+0.05 to +0.19 uV) hold (CI run of commit
+b51a9a2, clean clone). The nominal fast sample read +2.60 uV on the per-finger extraction. The
+schematic's 30-sample run at fast was not repeated after the source capacitor moved to VCM, so
+the shift against the schematic is not known. The excess appears only hot, which points at leakage that follows the
+drawn diffusion areas on the source path rather than at capacitance, but that has not been
+checked. The row stands in signoff/pending.

@@ -42,7 +42,7 @@ def parse_mos(line):
 
 def merge(lines):
     """The netlist's lines with parallel fingers joined, and (fingers read, devices written)."""
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for line in lines:
         device = parse_mos(line)
         if device is None:
@@ -55,7 +55,6 @@ def merge(lines):
         key = (model, gate, bulk, frozenset((drain, source)), value(parameters["w"]), fixed)
         if key not in groups:
             groups[key] = []
-            order.append(key)
             out.append(key)
         groups[key].append(device)
 
@@ -79,7 +78,7 @@ def merge(lines):
                 words.append(f"{key}={text}")
         words.append(f"ng={count}")
         merged.append(" ".join(words) + "\n")
-    return merged, fingers, len(order)
+    return merged, fingers, len(groups)
 
 
 def main(argv=None):

@@ -409,3 +409,9 @@ covers it. Runs marked "schematic" used the schematic netlists of every block, a
      - Idis is 0.6 of its normal value in the short measurement.
      - ``make crossings`` (window): Tx is 14.9 to 15.3 us of the 18 us window, nominal and three
        mismatch samples at ss, 1.14 V, 85 C with wcs passives (schematic)
+   * - DR47
+     - The datasheet's settling rows named no VCM condition; with 100 nF, OUT follows VCM's ramp
+       through a held full-scale step and settles later.
+     - low
+     - The rows and the plan's Verification section state fe_step's 10 uF on VCM.
+     - documents only

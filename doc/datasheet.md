@@ -11,8 +11,9 @@ where Toff, Tref and Tx are the high times of the offset, reference and input pu
 slot, so the first DOUT pulse that starts while FRAME is high is Toff.
 
 The IP is built from sg13_lv devices on IHP SG13G2 and runs from one supply of 1.14 to 1.26 V
-between -20 and 85 C. Every figure on this page comes from the schematic netlists (the front end
-is not drawn yet) and names the bench that made it.
+between -20 and 85 C. The Characteristics table takes the front end from its extracted layout and
+every other block from its schematic; the other figures on this page name their netlists, and every
+figure names the bench that made it.
 
 ## Pins
 
@@ -78,8 +79,8 @@ fast (ff, 1.26 V, 85 C, passives bcs).
 
 | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| fe_settle: front end to 0.05 % after a chopper step | at most 900 ns | 610 ns | 709 ns | 673 ns | fe_step |
-| fe_settle_drawn: the same on the sign-off's extraction, a device a finger | at most 900 ns | 779 ns | 802 ns | 642 ns | fe_step (frontend configuration) |
+| fe_settle: front end to 0.05 % after a chopper step, VCM held by 10 uF | at most 900 ns | 610 ns | 709 ns | 673 ns | fe_step |
+| fe_settle_drawn: the same on the sign-off's extraction, a device a finger, VCM held by 10 uF | at most 900 ns | 779 ns | 802 ns | 642 ns | fe_step (frontend configuration) |
 | fe_pm_g51: front-end phase margin, gain 51 | at least 60 deg | 76.6 deg | 75.5 deg | 77.8 deg | fe_loop |
 | fe_pm_g13: front-end phase margin, gain 13 | at least 60 deg | 93.4 deg | 96.7 deg | 88.7 deg | fe_loop |
 | residual_offset, 30 mismatch samples a corner | -5 to 5 uV | -0.71 to 0.41 uV | 0.05 to 0.19 uV | 0.56 to 7.06 uV (missed) | offset |
